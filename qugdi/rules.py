@@ -1,0 +1,86 @@
+import re
+import tomllib
+from pathlib import Path
+
+from qugdi import InputError, where
+
+RULE_FILE = Path(__file__).resolve().parent.parent / "tech" / "sg13g2_rules.toml"
+
+REQUIRED = (
+    "Grid", "NW.c", "NW.d", "NW.e", "NW.f", "Act.a", "Act.b", "Act.c", "Act.d",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1",
+    "pSD.i", "pSD.j", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1",
+    "Cnt.g2", "M1.a", "M1.b", "M1.c1", "M1.d", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
+    "V1.a", "V1.b", "V1.c", "V1.c1", "V2.a", "V2.b",
+)
+
+
+class Rules:
+    """Rule values in integer nanometres (areas in nm2), keyed by rule name."""
+
+    def __init__(self, values, sections, path):
+        self.values = values
+        self.sections = sections
+        self.path = path
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+    def um(self, name):
+        return self.values[name] / 1000.0
+
+    def cite(self, name):
+        return f"{name} (SG13G2 Layout Rules, section {self.sections[name]})"
+
+
+def _line_of(text, name):
+    pattern = re.compile(r'^\s*"' + re.escape(name) + r'"\s*=')
+    for number, line in enumerate(text.splitlines(), 1):
+        if pattern.match(line):
+            return number
+    return 0
+
+
+def _table_line(text):
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() == "[rule]":
+            return number
+    return 0
+
+
+def load(path=RULE_FILE, required=REQUIRED):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        match = re.search(r"line (\d+)", str(error))
+        raise InputError(f"{where(path, match and match.group(1))}: not TOML: {error}") from None
+    table = data.get("rule")
+    if not isinstance(table, dict):
+        raise InputError(f"{path}:1: no [rule] table")
+
+    values, sections = {}, {}
+    for name, entry in table.items():
+        line = _line_of(text, name)
+        if not isinstance(entry, dict) or "value" not in entry:
+            raise InputError(f"{where(path, line)}: rule {name} has no value")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise InputError(f"{where(path, line)}: rule {name} has a garbled value {value!r}")
+        if not isinstance(entry.get("section"), str) or not entry["section"].strip():
+            raise InputError(f"{where(path, line)}: rule {name} cites no section")
+        area = name in ("Act.d", "Gat.e", "M1.d", "M2.d")
+        scaled = value * (1e6 if area else 1e3)
+        if abs(scaled - round(scaled)) > 1e-6:
+            raise InputError(f"{where(path, line)}: rule {name} value {value} is finer than 1 nm")
+        values[name] = int(round(scaled))
+        sections[name] = entry["section"]
+
+    for name in required:
+        if name not in values:
+            raise InputError(f"{where(path, _table_line(text))}: rule {name} is missing from [rule]")
+    return Rules(values, sections, path)

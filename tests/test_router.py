@@ -1,0 +1,180 @@
+import random
+
+import pytest
+
+from qugdi import rules as rule_table
+from qugdi.router import Channel, RouteError, RouterRules, Terminal, _spans_clear, route
+
+RULES = RouterRules(via_half=95, trunk_end=145, trunk_space=210, pad_half=145, m1_space=180, column_clear=410)
+TRACKS = tuple(range(140, 4000, 420))
+
+
+def channel(*terminals, tracks=TRACKS, pins=None, x_min=-1000, x_max=10000):
+    return Channel("qugdi_test", "sum", tuple(tracks), tuple(Terminal(*item) for item in terminals),
+                   pins or {}, x_min, x_max)
+
+
+def check(routing, channel):
+    trunks = {trunk.net: trunk for trunk in routing.trunks}
+    branches = {(branch.x, branch.net): branch for branch in routing.branches}
+
+    # trunks on one track
+    for trunk in routing.trunks:
+        for other in routing.trunks:
+            if other.y == trunk.y and other.x0 > trunk.x0:
+                assert other.x0 - trunk.x1 >= RULES.trunk_space, (trunk, other)
+
+    # metal1 in each column
+    for branch in routing.branches:
+        for other in routing.branches:
+            if other.x == branch.x and other.lo > branch.lo:
+                assert other.lo - branch.hi >= RULES.m1_space, (branch, other)
+
+    # vias on trunks and branches
+    assert {via.net for via in routing.vias} == set(trunks)
+    for via in routing.vias:
+        trunk = trunks[via.net]
+        assert trunk.y == via.y and trunk.x0 <= via.x - RULES.trunk_end and via.x + RULES.trunk_end <= trunk.x1
+        branch = branches[(via.x, via.net.split("/")[0])]
+        assert branch.lo <= via.y - RULES.pad_half and via.y + RULES.pad_half <= branch.hi
+    for terminal in channel.terminals:
+        branch = branches[(terminal.x, terminal.net)]
+        assert branch.lo <= terminal.lo and terminal.hi <= branch.hi
+
+    # every column of a multi-column net joined through its pieces
+    for net in {terminal.net for terminal in channel.terminals}:
+        columns = {terminal.x for terminal in channel.terminals if terminal.net == net}
+        pieces = {via.net: set() for via in routing.vias if via.net.split("/")[0] == net}
+        for via in routing.vias:
+            if via.net in pieces:
+                pieces[via.net].add(via.x)
+        if len(columns) > 1:
+            assert pieces, net
+            joined = set(pieces.pop(min(pieces)))
+            while pieces:
+                touching = [name for name in sorted(pieces) if pieces[name] & joined]
+                assert touching, (net, pieces)
+                joined |= pieces.pop(touching[0])
+            assert joined == columns
+
+
+def density(trunks):
+    return max(sum(other.x0 <= trunk.x0 <= other.x1 for other in trunks) for trunk in trunks)
+
+
+OPTIMAL = (
+    ("A", 0, 500, 800), ("A", 1000, 500, 800), ("A", 2000, 500, 800),
+    ("B", 500, 500, 800), ("B", 3000, 500, 800),
+    ("C", 1000, 2600, 2900), ("C", 1500, 500, 800),
+    ("D", 2500, 500, 800), ("D", 3500, 500, 800),
+    ("E", 4000, 500, 800), ("E", 4500, 500, 800),
+)
+
+CYCLE = (
+    ("A", 0, 3000, 3300), ("B", 0, 500, 800),
+    ("A", 500, 3000, 3300),
+    ("B", 1000, 3000, 3300), ("A", 1000, 500, 800),
+)
+
+
+def test_from_rules():
+    assert RouterRules.from_rules(rule_table.load()) == RULES
+
+
+def test_optimal_tracks():
+    case = channel(*OPTIMAL)
+    routing = route(case, RULES)
+    check(routing, case)
+    assert density(routing.trunks) == 3
+    assert routing.tracks_used == 3
+    assert routing.assignment["C"] > routing.assignment["A"]
+
+
+def test_cycle_broken_by_dogleg():
+    case = channel(*CYCLE)
+    routing = route(case, RULES)
+    check(routing, case)
+    assert sorted(routing.assignment) == ["A/1", "A/2", "B"]
+    assert routing.assignment["A/1"] > routing.assignment["B"] > routing.assignment["A/2"]
+    assert [(trunk.net, trunk.x0, trunk.x1) for trunk in routing.trunks] == [
+        ("A/1", -145, 645), ("A/2", 355, 1145), ("B", -145, 1145)]
+    (split,) = [branch for branch in routing.branches if branch.x == 500]
+    assert split.lo == routing.assignment["A/2"] - 145 and split.hi == routing.assignment["A/1"] + 145
+
+
+def test_cycle_without_dogleg_column():
+    case = channel(("A", 0, 3000, 3300), ("B", 0, 500, 800), ("B", 1000, 3000, 3300), ("A", 1000, 500, 800))
+    with pytest.raises(RouteError, match=r"qugdi_test half sum: vertical constraints A above B above A"):
+        route(case, RULES)
+
+
+def test_overflow():
+    nets = [("A", 0), ("B", 500), ("C", 1000), ("D", 1500), ("E", 2000)]
+    terminals = [(net, x + offset, 500, 800) for net, x in nets for offset in (0, 2500)]
+    with pytest.raises(RouteError) as error:
+        route(channel(*terminals, tracks=(140, 560, 980)), RULES)
+    assert str(error.value) == "qugdi_test half sum: 3 tracks are not enough; left over: D, E"
+
+
+@pytest.mark.parametrize("gap, tracks", [(0, 1), (-1, 2)])
+@pytest.mark.parametrize("long_first", [True, False])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_track_sharing_limit(gap, tracks, long_first, reverse):
+    # spans are via +- 145, so vias 500 apart leave exactly 210 nm between the trunks
+    if long_first:
+        terminals = [("L", 0, 500, 800), ("L", 2000, 500, 800), ("S", 2500 + gap, 500, 800), ("S", 3000, 500, 800)]
+    else:
+        terminals = [("S", 0, 500, 800), ("S", 500, 500, 800), ("L", 1000 + gap, 500, 800), ("L", 3000, 500, 800)]
+    if reverse:
+        terminals.reverse()
+    case = channel(*terminals)
+    routing = route(case, RULES)
+    check(routing, case)
+    assert routing.tracks_used == tracks
+    assert _spans_clear((0, 100), (310 + gap, 1000), 210) == (tracks == 1)
+    assert _spans_clear((310 + gap, 1000), (0, 100), 210) == (tracks == 1)
+
+
+@pytest.mark.parametrize("terminals", [OPTIMAL, CYCLE])
+def test_deterministic(terminals):
+    pins = {"A": 3000, "B": 2000}
+    first = route(channel(*terminals, pins=pins), RULES)
+    shuffled = list(terminals)
+    random.Random(7).shuffle(shuffled)
+    again = route(channel(*shuffled, tracks=reversed(TRACKS), pins=dict(reversed(pins.items()))), RULES)
+    assert again == first
+    assert list(again.assignment.items()) == list(first.assignment.items())
+
+
+@pytest.mark.parametrize("least, x0, x1", [(600, -145, 455), (1200, -200, 1000)])
+def test_pin_trunk(least, x0, x1):
+    case = channel(("P", 0, 500, 800), pins={"P": least}, x_min=-200, x_max=1000)
+    routing = route(case, RULES)
+    check(routing, case)
+    assert [(trunk.net, trunk.x0, trunk.x1) for trunk in routing.trunks] == [("P", x0, x1)]
+
+
+def test_column_limits_pass():
+    case = channel(("A", 0, 500, 800), ("B", 0, 980, 1200), ("A", 410, 500, 800), ("B", 820, 500, 800))
+    check(route(case, RULES), case)
+
+
+@pytest.mark.parametrize("terminals, settings, message", [
+    ([("A", 0, 500, 800), ("A", 409, 500, 800)], {}, "columns x = 0 and x = 409 are closer than 410 nm"),
+    ([("A", 0, 500, 800), ("B", 0, 979, 1200)], {}, "column x = 0 cannot be routed: A ends at 800"),
+    ([("A", 0, 100, 200), ("A", 0, 900, 1000), ("B", 0, 450, 550)], {}, "A from 100 to 1000 and B from 450"),
+    ([("A", 0, 800, 500)], {}, "terminal of A at x = 0 runs from 800 to 500"),
+    ([("A", 0.5, 500, 800)], {}, "is not in integer nanometres"),
+    ([("A/1", 0, 500, 800)], {}, "net name A/1"),
+    ([], {}, "no terminals"),
+    ([("A", 0, 500, 800)], {"pins": {"Q": 500}}, "pin Q has no terminal"),
+    ([("A", 0, 500, 800)], {"pins": {"A": 0}}, "pin A has a garbled least length"),
+    ([("A", 0, 500, 800)], {"pins": {1: 500}}, "garbled pins"),
+    ([("A", 0, 500, 800)], {"pins": {"A": 1201}, "x_min": -200, "x_max": 1000}, "pin A needs 1201 nm"),
+    ([("A", 0, 500, 800), ("A", 500, 500, 800)], {"x_min": -144}, "trunk of A from -145 to 645 leaves"),
+    ([("A", 0, 500, 800)], {"tracks": (140, 560, 140)}, "name one y twice"),
+])
+def test_garbled_input(terminals, settings, message):
+    with pytest.raises(RouteError, match="qugdi_test half sum: ") as error:
+        route(channel(*terminals, **settings), RULES)
+    assert message in str(error.value)

@@ -1,0 +1,80 @@
+# qugdi
+
+qugdi is a library of full-adder cells for the IHP SG13G2 process, generated in Python. It draws
+each cell from its CDL schematic and a short plan, so that Gate Diffusion Input (GDI) adders can be
+compared with static CMOS, transmission-gate adders and the kit's own gates on cells that are drawn,
+extracted and signed off in this process. The design is described in the project's architecture;
+the findings of its design review and how each is covered are in `doc/design_review.rst`.
+
+The library now holds one cell.
+
+| cell | function | devices | size |
+|---|---|---|---|
+| qugdi_fa_cmos28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28, mirror static CMOS | 7.20 x 7.56 um |
+
+Everything the architecture lists and that is not built yet is a row of `signoff/pending`.
+
+## Use
+
+On a fresh machine, two commands build and check everything:
+
+    make          # the cells, their LEF and the Verilog model
+    make check    # the tests (pytest), then the sign-off run
+
+`make` writes `build/gds/NAME.gds` and copies the LEF (`lef/qugdi.lef`, `lef/qugdi_site.lef`) and
+the Verilog model (`verilog/qugdi.v`) into their committed places. These views are generated; edit
+the sources and run `make` again. `make check` compares the committed views with the ones it has
+just built, so commit them after a change.
+
+`.ci/run` installs what the build uses and runs `make check`.
+
+| package | from | used by |
+|---|---|---|
+| make, patch | Debian | the build, and sign-off's planted faults |
+| gdstk 1.0.2 | PyPI | drawing the cells |
+| klayout 0.30.12 | PyPI | the LEF writer and the tests |
+| pytest 9.2.0 | PyPI | the tests |
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not carry.
+`make check` runs it whole as `signoff run signoff/qugdi.toml`. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+
+| file | holds |
+|---|---|
+| `signoff/qugdi.limits.toml` | the specification's part: kind, kit and corners |
+| `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, rebuilt views and planted faults |
+| `signoff/pending` | every failing item, and every cell, view, corner, bench, block and fault not built yet |
+
+## Layout generator
+
+The package `qugdi` turns a cell's CDL (`cells/NAME/NAME.cdl`) and plan (`cells/NAME/plan.toml`) into
+GDS with gdstk. The rule values it applies are in `tech/sg13g2_rules.toml`, each keyed by its rule
+name and cited by section of the SG13G2 Layout Rules.
+
+A cell is two kit rows high (7.56 um, site `qugdi_dh`, 0.48 um wide). VSS rails lie at the bottom
+and top and VDD in the middle, with one NWell across it, substrate taps under the VSS rails and an
+NWell tap under the VDD rail. Each half holds an N row and a P row in the plan's slot order. Devices
+that share a slot's gate net share one poly line and one gate pad, and gates lined up in both P rows
+cross the VDD rail on poly through a gap in the NWell tap. No other net crosses between the halves,
+and no Metal2 lies over any rail, so a power grid may drop via stacks onto all three rails.
+
+Each half is routed as one channel: horizontal Metal2 trunks on the 0.42 um track grid, vertical
+Metal1 branches from the contact straps and gate pads. Signal pins are Metal2 trunks on that grid.
+
+| module | job |
+|---|---|
+| `qugdi/rules.py` | reads the rule table |
+| `qugdi/netlist.py`, `qugdi/plan.py` | read the CDL and the plan |
+| `qugdi/layers.py` | the kit's layer numbers |
+| `qugdi/template.py` | the vertical plan of a half, columns and tracks |
+| `qugdi/devices.py` | contacts, straps, gate lines and pads |
+| `qugdi/placer.py` | slots to columns, with shared diffusion |
+| `qugdi/router.py` | the channel router |
+| `qugdi/cell.py` | one cell from CDL and plan to GDS (`python3 -m qugdi.cell`) |
+| `qugdi/lef.py` | LEF from the GDS (`python3 -m qugdi.lef`) |
+| `qugdi/verilog.py` | the functional Verilog model from `cells/NAME/function.toml` |
+
+A missing or garbled rule table, CDL or plan stops the build with a message that names the file and
+line, and no GDS is written.
