@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CELLS := qugdi_fa_cmos28_1
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard qugdi/*.py) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
 
-.PHONY: all gds cells verilog views check test signoff clean
+.PHONY: all gds cells verilog views check test signoff pass-levels clean
 
 all: views
 
@@ -40,6 +41,17 @@ test:
 
 signoff: cells verilog
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi.toml,signoff)
+
+# weak levels of GDI pass devices, the second review's case 2
+pass-levels:
+	for vdd in 0.8 1.2; do \
+	  mkdir -p build/pass_levels/$$vdd && \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pass_levels/$$vdd/ && \
+	  echo 'set num_threads=1' >> build/pass_levels/$$vdd/.spiceinit && \
+	  sed "s/^\.param vdd=.*/.param vdd=$$vdd/" benches/pass_levels.sp > build/pass_levels/$$vdd/deck.sp && \
+	  (cd build/pass_levels/$$vdd && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > run.txt 2>&1) && \
+	  echo "vdd = $$vdd" && grep -E '^(one|zero)_' build/pass_levels/$$vdd/run.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build
