@@ -1,9 +1,7 @@
-import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from qugdi import InputError, where
+from qugdi import InputError, line_of, read_toml, where
 
 EMPTY = "."
 
@@ -25,14 +23,6 @@ class Plan:
     path: Path
 
 
-def _line_of(text, key, after=0):
-    pattern = re.compile(r"^\s*" + re.escape(key) + r"\s*=")
-    for number, line in enumerate(text.splitlines(), 1):
-        if number > after and pattern.match(line):
-            return number
-    return 0
-
-
 def _half_lines(text):
     return [number for number, line in enumerate(text.splitlines(), 1) if line.strip() == "[[half]]"]
 
@@ -45,18 +35,10 @@ def _names(value, path, line, what):
 
 def read(path, subcircuit):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the plan ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        match = re.search(r"line (\d+)", str(error))
-        raise InputError(f"{where(path, match and match.group(1))}: not TOML: {error}") from None
+    text, data = read_toml(path, "plan")
 
     if data.get("cell") != subcircuit.name:
-        raise InputError(f"{where(path, _line_of(text, 'cell'))}: cell must be {subcircuit.name!r}")
+        raise InputError(f"{where(path, line_of(text, 'cell'))}: cell must be {subcircuit.name!r}")
 
     devices = {device.name: device for device in subcircuit.devices}
     table = data.get("width")
@@ -64,7 +46,7 @@ def read(path, subcircuit):
         raise InputError(f"{path}:1: no [width] table")
     widths = {}
     for name, value in table.items():
-        line = _line_of(text, name)
+        line = line_of(text, name)
         if name not in devices:
             raise InputError(f"{where(path, line)}: {name} is not a device of {subcircuit.path}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
@@ -90,17 +72,17 @@ def read(path, subcircuit):
             if key not in entry:
                 raise InputError(f"{where(path, start)}: [[half]] has no {key}")
         name = entry["name"]
-        n = _names(entry["n"], path, _line_of(text, "n", start), "n")
-        p = _names(entry["p"], path, _line_of(text, "p", start), "p")
-        pins = _names(entry["pins"], path, _line_of(text, "pins", start), "pins")
+        n = _names(entry["n"], path, line_of(text, "n", start), "n")
+        p = _names(entry["p"], path, line_of(text, "p", start), "p")
+        pins = _names(entry["pins"], path, line_of(text, "pins", start), "pins")
         tracks = entry["tracks"]
         if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks < 1:
-            raise InputError(f"{where(path, _line_of(text, 'tracks', start))}: garbled track budget {tracks!r}")
+            raise InputError(f"{where(path, line_of(text, 'tracks', start))}: garbled track budget {tracks!r}")
         if len(n) != len(p):
-            raise InputError(f"{where(path, _line_of(text, 'n', start))}: rows n and p of half {name} have "
+            raise InputError(f"{where(path, line_of(text, 'n', start))}: rows n and p of half {name} have "
                              f"{len(n)} and {len(p)} slots")
         for kind, row in (("n", n), ("p", p)):
-            line = _line_of(text, kind, start)
+            line = line_of(text, kind, start)
             for device in row:
                 if device == EMPTY:
                     continue
@@ -113,7 +95,7 @@ def read(path, subcircuit):
                 placed[device] = name
         for pin in pins:
             if pin not in subcircuit.ports or pin in ("VDD", "VSS"):
-                raise InputError(f"{where(path, _line_of(text, 'pins', start))}: {pin} is not a signal port")
+                raise InputError(f"{where(path, line_of(text, 'pins', start))}: {pin} is not a signal port")
         halves.append(Half(name, n, p, pins, tracks))
 
     unplaced = sorted(set(devices) - set(placed))

@@ -1,8 +1,6 @@
-import re
-import tomllib
 from pathlib import Path
 
-from qugdi import InputError, where
+from qugdi import InputError, line_of, read_toml, where
 
 RULE_FILE = Path(__file__).resolve().parent.parent / "tech" / "sg13g2_rules.toml"
 
@@ -33,14 +31,6 @@ class Rules:
         return f"{name} (SG13G2 Layout Rules, section {self.sections[name]})"
 
 
-def _line_of(text, name):
-    pattern = re.compile(r'^\s*"' + re.escape(name) + r'"\s*=')
-    for number, line in enumerate(text.splitlines(), 1):
-        if pattern.match(line):
-            return number
-    return 0
-
-
 def _table_line(text):
     for number, line in enumerate(text.splitlines(), 1):
         if line.strip() == "[rule]":
@@ -50,22 +40,14 @@ def _table_line(text):
 
 def load(path=RULE_FILE, required=REQUIRED):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the rule table ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        match = re.search(r"line (\d+)", str(error))
-        raise InputError(f"{where(path, match and match.group(1))}: not TOML: {error}") from None
+    text, data = read_toml(path, "rule table")
     table = data.get("rule")
     if not isinstance(table, dict):
         raise InputError(f"{path}:1: no [rule] table")
 
     values, sections = {}, {}
     for name, entry in table.items():
-        line = _line_of(text, name)
+        line = line_of(text, name)
         if not isinstance(entry, dict) or "value" not in entry:
             raise InputError(f"{where(path, line)}: rule {name} has no value")
         value = entry["value"]

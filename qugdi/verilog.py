@@ -1,10 +1,9 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from qugdi import InputError, netlist
+from qugdi import InputError, netlist, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|^!~()]))")
@@ -25,12 +24,7 @@ def functions(name, cell_dir=None):
     cell_dir = Path(cell_dir or ROOT / "cells" / name)
     subcircuit = netlist.read(cell_dir / f"{name}.cdl", name)
     path = cell_dir / "function.toml"
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the functions ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not TOML: {error}") from None
+    _, table = read_toml(path, "functions")
     inputs = [port for port in subcircuit.ports if subcircuit.directions[port] == "I"]
     outputs = [port for port in subcircuit.ports if subcircuit.directions[port] == "O"]
     if sorted(table) != sorted(outputs):
