@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard qugdi/*.py) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
 
-.PHONY: all gds cells verilog views check test signoff pass-levels clean
+.PHONY: all gds cells verilog views check test signoff pass-levels carry-balance clean
 
 all: views
 
@@ -52,6 +52,15 @@ pass-levels:
 	  (cd build/pass_levels/$$vdd && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > run.txt 2>&1) && \
 	  echo "vdd = $$vdd" && grep -E '^(one|zero)_' build/pass_levels/$$vdd/run.txt || exit 1; \
 	done
+
+# ripple delays of the extracted 28T adder, the reason for its sizes
+carry-balance: cells
+	$(SIGNOFF) extract signoff/qugdi.toml qugdi_fa_cmos28_1
+	mkdir -p build/benches/carry_balance
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/benches/carry_balance/
+	echo 'set num_threads=1' >> build/benches/carry_balance/.spiceinit
+	cd build/benches/carry_balance && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../../benches/carry_balance.sp > run.txt 2>&1
+	grep -E '_co_(rise|fall) +=' build/benches/carry_balance/run.txt
 
 clean:
 	rm -rf build

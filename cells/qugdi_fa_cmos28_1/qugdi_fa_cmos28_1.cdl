@@ -32,7 +32,7 @@ MPS7 SN CI p5 VDD sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
 
 * output inverters
 MNCO CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPCO CO CON VDD VDD sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+MPCO CO CON VDD VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
 MNSO S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MPSO S SN VDD VDD sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
 .ENDS
