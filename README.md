@@ -26,7 +26,9 @@ the Verilog model (`verilog/qugdi.v`) into their committed places. These views a
 the sources and run `make` again. `make check` compares the committed views with the ones it has
 just built, so commit them after a change.
 
-`.ci/run` installs what the build uses and runs `make check`.
+`.ci/run` installs what the build uses and runs `make check`. Two benches run apart from it.
+`make carry-balance` extracts the 28T cell and prints its ripple delays, and `make pass-levels`
+prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 
 | package | from | used by |
 |---|---|---|
@@ -34,6 +36,18 @@ just built, so commit them after a change.
 | gdstk 1.0.2 | PyPI | drawing the cells |
 | klayout 0.30.12 | PyPI | the LEF writer and the tests |
 | pytest 9.2.0 | PyPI | the tests |
+
+## Figures
+
+| figure | qugdi_fa_cmos28_1 | run |
+|---|---|---|
+| area | 54.43 um2, against 47.17 um2 for sg13g2_xor2_1 twice and sg13g2_mux2_1 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
+| wiring capacitance | 15.28 fF | `make check`, figure wiring_fF (pex) |
+| CI to CO, A = 1, B = 0 | 159.6 ps rising, 154.4 ps falling | `make carry-balance` |
+| CI to CO, A = 0, B = 1 | 157.3 ps rising, 155.0 ps falling | `make carry-balance` |
+
+The ripple delays are those of the middle adder of three in a chain, extracted, typical corner,
+1.2 V, 25 C, from 50 % of CI to 50 % of CO, with the first CI driven by a 50 ps ramp (20 to 80 %).
 
 ## Sign-off
 
