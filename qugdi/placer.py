@@ -58,7 +58,7 @@ def orient(devices):
     states = [(0, ())]
     for device in devices:
         if device is None:
-            best = min(states)
+            best = min(states, key=_rank)
             states = [(best[0], best[1] + (None,))]
             continue
         options = [(device.drain, device.source), (device.source, device.drain)]
@@ -71,13 +71,14 @@ def orient(devices):
                 before = chosen[-1] if chosen else None
                 breaks = cost + (1 if before is not None and before.right != left else 0)
                 candidates.append((breaks, chosen + (Placed(device, left, right),)))
-            new_states.append(min(candidates, key=lambda item: (item[0], _key(item[1]))))
+            new_states.append(min(candidates, key=_rank))
         states = new_states
-    return min(states, key=lambda item: (item[0], _key(item[1])))[1]
+    return min(states, key=_rank)[1]
 
 
-def _key(chosen):
-    return tuple((placed.left, placed.right) if placed else ("", "") for placed in chosen)
+def _rank(state):
+    cost, chosen = state
+    return cost, tuple((placed.left, placed.right) if placed else ("", "") for placed in chosen)
 
 
 def _breaks(row):
