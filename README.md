@@ -42,7 +42,7 @@ prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 | figure | qugdi_fa_cmos28_1 | run |
 |---|---|---|
 | area | 54.43 um2, against 47.17 um2 for sg13g2_xor2_1 twice and sg13g2_mux2_1 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
-| wiring capacitance | 15.28 fF | `make check`, figure wiring_fF (pex) |
+| wiring capacitance | 15.30 fF | `make check`, figure wiring_fF (pex) |
 | CI to CO, A = 1, B = 0 | 159.6 ps rising, 154.4 ps falling | `make carry-balance` |
 | CI to CO, A = 0, B = 1 | 157.3 ps rising, 155.0 ps falling | `make carry-balance` |
 
