@@ -24,12 +24,6 @@ class Rules:
     def __getitem__(self, name):
         return self.values[name]
 
-    def um(self, name):
-        return self.values[name] / 1000.0
-
-    def cite(self, name):
-        return f"{name} (SG13G2 Layout Rules, section {self.sections[name]})"
-
 
 def _table_line(text):
     for number, line in enumerate(text.splitlines(), 1):

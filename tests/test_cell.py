@@ -1,11 +1,9 @@
-import dataclasses
-
 import klayout.db as db
 import pytest
 
 from qugdi import InputError, cell, devices, layers, netlist, rules as rule_table, template as templates
 from qugdi.template import CELL_HEIGHT, HALF_HEIGHT, RAIL_HALF
-from tests.conftest import CELL, ROOT
+from tests.conftest import CELL
 
 RULES = rule_table.load()
 TEMPLATE = templates.make(RULES)
