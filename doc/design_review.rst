@@ -58,7 +58,9 @@ First review
        stays listed.
      - Sign-off faults. The lvs entry is caught (ports A, B, CI, CO and S shorted). The drc
        entry is not: the trunks overlap and merge, and the deck passes the merged shape. Row
-       ``qugdi:faults:router_shared_track_drc``.
+       ``qugdi:faults:router_shared_track_drc``. Both entries rebuild the GDS only
+       (``make gds``), since in the full build the LEF writer stops first on a pin shape that
+       holds two nets.
    * - 6
      - The carry-select cut could not be made in a plan, which holds no wiring.
      - medium
