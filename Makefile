@@ -42,14 +42,17 @@ test:
 signoff: cells verilog
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi.toml,signoff)
 
+# one ngspice run on one thread in its own folder, with the kit's .spiceinit
+SPICE_RUN = cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/ && \
+	echo 'set num_threads=1' >> $(1)/.spiceinit && \
+	(cd $(1) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(2) > run.txt 2>&1)
+
 # weak levels of GDI pass devices, the second review's case 2
 pass-levels:
 	for vdd in 0.8 1.2; do \
 	  mkdir -p build/pass_levels/$$vdd && \
-	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pass_levels/$$vdd/ && \
-	  echo 'set num_threads=1' >> build/pass_levels/$$vdd/.spiceinit && \
 	  sed "s/^\.param vdd=.*/.param vdd=$$vdd/" benches/pass_levels.sp > build/pass_levels/$$vdd/deck.sp && \
-	  (cd build/pass_levels/$$vdd && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > run.txt 2>&1) && \
+	  $(call SPICE_RUN,build/pass_levels/$$vdd,deck.sp) && \
 	  echo "vdd = $$vdd" && grep -E '^(one|zero)_' build/pass_levels/$$vdd/run.txt || exit 1; \
 	done
 
@@ -57,9 +60,7 @@ pass-levels:
 carry-balance: cells
 	$(SIGNOFF) extract signoff/qugdi.toml qugdi_fa_cmos28_1
 	mkdir -p build/benches/carry_balance
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/benches/carry_balance/
-	echo 'set num_threads=1' >> build/benches/carry_balance/.spiceinit
-	cd build/benches/carry_balance && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../../benches/carry_balance.sp > run.txt 2>&1
+	$(call SPICE_RUN,build/benches/carry_balance,../../../benches/carry_balance.sp)
 	grep -E '_co_(rise|fall) +=' build/benches/carry_balance/run.txt
 
 clean:
