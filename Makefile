@@ -1,43 +1,65 @@
 PYTHON ?= python3
-CELLS := qugdi_fa_cmos28_1
 SIGNOFF ?= signoff
-PDK_ROOT ?= /opt/pdk
+CELLS := qugdi_fa_cmos28_1
+
+VENV := build/venv
+RUN := $(VENV)/bin/python
+READY := $(VENV)/ready
 
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard qugdi/*.py) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
 
-.PHONY: all gds cells verilog views check test signoff pass-levels carry-balance clean
+.PHONY: all machine gds cells verilog extract views check test signoff pass-levels carry-balance clean
 
-all: views
+all: machine cells verilog extract
+
+# what the machine must have, named before anything runs
+machine:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must name the folder that holds the kit ihp-sg13g2" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH; the benches and tests simulate with it" >&2; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "$(SIGNOFF) is not on PATH; the project needs it to extract and sign off" >&2; exit 1; }
+
+# python environment, made once from the pinned requirements
+$(READY): requirements.txt | machine
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 gds: $(GDS)
 
-$(GDS) &: $(SOURCES)
-	$(PYTHON) -m qugdi.cell $(CELLS) --gds build/gds
+$(GDS) &: $(SOURCES) | $(READY)
+	$(RUN) -m qugdi.cell $(CELLS) --gds build/gds
 
 cells: build/lef/qugdi.lef
 
 build/lef/qugdi.lef: $(GDS) qugdi/lef.py
-	$(PYTHON) -m qugdi.lef $(CELLS) --gds build/gds --out build/lef
+	$(RUN) -m qugdi.lef $(CELLS) --gds build/gds --out build/lef
 
 verilog: build/verilog/qugdi.v
 
-build/verilog/qugdi.v: qugdi/verilog.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl)
-	$(PYTHON) -m qugdi.verilog $(CELLS) --out $@
+build/verilog/qugdi.v: qugdi/__init__.py qugdi/verilog.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
+	$(RUN) -m qugdi.verilog $(CELLS) --out $@
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds signoff/qugdi.toml | machine
+	$(SIGNOFF) extract signoff/qugdi.toml $*
 
 # committed views, copied from the build
 views: cells verilog
 	cp build/lef/qugdi.lef build/lef/qugdi_site.lef lef/
 	cp build/verilog/qugdi.v verilog/
 
-check: test signoff
+check: machine test signoff
 
 # each stage prints its minutes, for the CI log
 TIMED = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }') min"; exit $$status
 
-test:
-	@$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
+test: all
+	@$(call TIMED,$(RUN) -m pytest -q tests,pytest)
 
 signoff: cells verilog
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi.toml,signoff)
@@ -48,7 +70,7 @@ SPICE_RUN = cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/ && \
 	(cd $(1) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(2) > run.txt 2>&1)
 
 # weak levels of GDI pass devices, the second review's case 2
-pass-levels:
+pass-levels: machine
 	for vdd in 0.8 1.2; do \
 	  mkdir -p build/pass_levels/$$vdd && \
 	  sed "s/^\.param vdd=.*/.param vdd=$$vdd/" benches/pass_levels.sp > build/pass_levels/$$vdd/deck.sp && \
@@ -57,8 +79,7 @@ pass-levels:
 	done
 
 # ripple delays of the extracted 28T adder, the reason for its sizes
-carry-balance: cells
-	$(SIGNOFF) extract signoff/qugdi.toml qugdi_fa_cmos28_1
+carry-balance: build/extracted/qugdi_fa_cmos28_1.spice
 	mkdir -p build/benches/carry_balance
 	$(call SPICE_RUN,build/benches/carry_balance,../../../benches/carry_balance.sp)
 	grep -E '_co_(rise|fall) +=' build/benches/carry_balance/run.txt

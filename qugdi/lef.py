@@ -214,7 +214,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lef")
     parser.add_argument("--source", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args(argv)
-    command = "make cells (python3 -m qugdi.lef, from build/gds)"
+    command = "python3 -m qugdi.lef (make), copied here by make views"
     macros = []
     try:
         for name in args.cells:

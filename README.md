@@ -16,38 +16,49 @@ Everything the architecture lists and that is not built yet is a row of `signoff
 
 ## Use
 
-On a fresh machine, two commands build and check everything:
+On a fresh machine, two commands set up, build and check everything:
 
-    make          # the cells, their LEF and the Verilog model
-    make check    # the tests (pytest), then the sign-off run
+    make          # the Python environment, the cells, their LEF, the Verilog model and the extracted netlists
+    make check    # the same build, the tests (pytest), then the sign-off run
 
-`make` writes `build/gds/NAME.gds` and copies the LEF (`lef/qugdi.lef`, `lef/qugdi_site.lef`) and
-the Verilog model (`verilog/qugdi.v`) into their committed places. These views are generated; edit
-the sources and run `make` again. `make check` compares the committed views with the ones it has
-just built, so commit them after a change.
-
-`.ci/run` installs what the build uses and runs `make check`. Two benches run apart from it.
-`make carry-balance` extracts the 28T cell and prints its ripple delays, and `make pass-levels`
-prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
+The machine must have the kit under `PDK_ROOT` (the folder that holds `ihp-sg13g2`), `ngspice` and
+`signoff` on PATH, GNU make, patch and a Python 3.11 or newer with its `venv` module. `make` stops
+with a message that names whichever of the first three is missing. On first use it makes a virtual
+environment in `build/venv` and installs into it the pinned packages of `requirements.txt`.
 
 | package | from | used by |
 |---|---|---|
-| make, patch | Debian | the build, and sign-off's planted faults |
-| gdstk 1.0.2 | PyPI | drawing the cells |
-| klayout 0.30.12 | PyPI | the LEF writer and the tests |
-| pytest 9.2.0 | PyPI | the tests |
+| gdstk 1.0.2 | PyPI, by make | drawing the cells |
+| klayout 0.30.12 | PyPI, by make | the LEF writer and the tests |
+| pytest 9.2.0 | PyPI, by make | the tests |
+| make, patch, python3-venv | Debian, by `.ci/run` | the build, and sign-off's planted faults |
+
+`make` writes only under `build/`: `build/gds/NAME.gds`, `build/lef/`, `build/verilog/qugdi.v` and
+`build/extracted/NAME.spice` (from `signoff extract`). The LEF (`lef/qugdi.lef`,
+`lef/qugdi_site.lef`) and the Verilog model (`verilog/qugdi.v`) are generated views that are also
+committed. `make views` copies them from `build/` to their committed places. `make check` compares
+the committed views with the ones it has just built, so after a change to the sources run
+`make views` and commit what it changed.
+
+`.ci/run` installs the Debian packages above and runs `make check`. Two benches run apart from it.
+`make carry-balance` prints the ripple delays of the extracted 28T cell, and `make pass-levels`
+prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 
 ## Figures
 
 | figure | qugdi_fa_cmos28_1 | run |
 |---|---|---|
-| area | 54.43 um2, against 47.17 um2 for sg13g2_xor2_1 twice and sg13g2_mux2_1 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
+| area | 54.43 um2 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
 | wiring capacitance | 15.30 fF | `make check`, figure wiring_fF (pex) |
+| tracks used | 5 of 6 in each half | `make`, the line that `python3 -m qugdi.cell` prints |
 | CI to CO, A = 1, B = 0 | 159.6 ps rising, 154.4 ps falling | `make carry-balance` |
 | CI to CO, A = 0, B = 1 | 157.3 ps rising, 155.0 ps falling | `make carry-balance` |
 
-The ripple delays are those of the middle adder of three in a chain, extracted, typical corner,
-1.2 V, 25 C, from 50 % of CI to 50 % of CO, with the first CI driven by a 50 ps ramp (20 to 80 %).
+The kit's cells for one full adder, sg13g2_xor2_1 twice and sg13g2_mux2_1, take 47.17 um2 by the
+sizes in the kit's LEF (`sg13g2_stdcell.lef`, 3.84 by 3.78 um and 4.80 by 3.78 um), so the 28T cell
+is 15 % larger. The ripple delays are those of the middle adder of three in a chain, extracted,
+typical corner, 1.2 V, 25 C, from 50 % of CI to 50 % of CO, with the first CI driven by a 50 ps
+ramp (20 to 80 %).
 
 ## Sign-off
 
