@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -32,3 +33,15 @@ def line_of(text, key, after=0):
         if number > after and pattern.match(line):
             return number
     return 0
+
+
+def scaled(value, scale):
+    """A number from a source times a scale; None if the product is not finite.
+
+    TOML reads nan, inf and integers of any size, and a long CDL size reads as inf, so the
+    product can be nan or inf or overflow a float."""
+    try:
+        product = float(value) * scale
+    except OverflowError:
+        return None
+    return product if math.isfinite(product) else None

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from qugdi import InputError, line_of, read_toml, where
+from qugdi import InputError, line_of, read_toml, scaled, where
 
 EMPTY = "."
 
@@ -51,8 +51,11 @@ def read(path, subcircuit):
             raise InputError(f"{where(path, line)}: {name} is not a device of {subcircuit.path}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise InputError(f"{where(path, line)}: garbled width {value!r} for {name}")
-        nanometres = int(round(value * 1000))
-        if abs(value * 1000 - nanometres) > 1e-6:
+        exact = scaled(value, 1e3)
+        if exact is None:
+            raise InputError(f"{where(path, line)}: width {value!r} of {name} is not a finite number of nm")
+        nanometres = int(round(exact))
+        if abs(exact - nanometres) > 1e-6:
             raise InputError(f"{where(path, line)}: width {value} of {name} is finer than 1 nm")
         if nanometres != devices[name].width:
             raise InputError(f"{where(path, line)}: width {value} of {name} differs from "
@@ -64,7 +67,7 @@ def read(path, subcircuit):
 
     entries = data.get("half")
     starts = _half_lines(text)
-    if not isinstance(entries, list) or len(entries) != 2:
+    if not isinstance(entries, list) or len(entries) != 2 or len(starts) != 2:
         raise InputError(f"{path}:1: a double-height cell needs two [[half]] tables, lower first")
     halves, placed = [], {}
     for entry, start in zip(entries, starts):
@@ -107,5 +110,7 @@ def read(path, subcircuit):
         if pinned.count(port) != 1:
             raise InputError(f"{path}:1: port {port} must have its pin in exactly one half")
     if len(halves[0].n) != len(halves[1].n):
-        raise InputError(f"{path}:1: both halves need the same number of slots")
+        raise InputError(f"{where(path, line_of(text, 'n', starts[1]))}: half {halves[1].name} has "
+                         f"{len(halves[1].n)} slots and half {halves[0].name} {len(halves[0].n)}; "
+                         f"both halves need the same number")
     return Plan(data["cell"], widths, tuple(halves), path)

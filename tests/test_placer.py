@@ -1,7 +1,6 @@
 import pytest
 
-from qugdi import InputError, netlist, placer, verilog
-from tests.conftest import CELL, replace_line
+from qugdi import netlist, placer
 
 
 def device(name, drain, source):
@@ -28,26 +27,3 @@ def test_orient_flips_an_earlier_device_when_a_later_one_needs_it():
 def test_orient_counts_an_unavoidable_break():
     row = placer.orient([device("M1", "a", "b"), device("M2", "c", "d"), device("M3", "b", "e")])
     assert breaks(row) == 2
-
-
-def test_functions_of_the_28t_cell():
-    inputs, outputs, table = verilog.functions(CELL)
-    assert inputs == ["A", "B", "CI"] and outputs == ["CO", "S"]
-    for a in (0, 1):
-        for b in (0, 1):
-            for ci in (0, 1):
-                names = {"A": a, "B": b, "CI": ci}
-                python = {port: table[port].replace("!", "1 ^ ") for port in outputs}
-                assert eval(python["S"], {}, names) == (a + b + ci) % 2
-                assert eval(python["CO"], {}, names) == int(a + b + ci >= 2)
-
-
-@pytest.mark.parametrize("old, new, reason", [
-    ('S = "A ^ B ^ CI"', 'S = "A ^ B ^ CIN"', "CIN is not an input"),
-    ('S = "A ^ B ^ CI"', 'S = "A ^ B $ CI"', "cannot read"),
-    ('S = "A ^ B ^ CI"\n', "", "outputs are"),
-])
-def test_garbled_functions_fail(sources, old, new, reason):
-    replace_line(sources / "cells" / CELL / "function.toml", old, new)
-    with pytest.raises(InputError, match=reason):
-        verilog.functions(CELL, sources / "cells" / CELL)

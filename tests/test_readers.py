@@ -1,91 +1,157 @@
+import shutil
+
 import pytest
 
-from qugdi import InputError, cell, netlist, plan, rules
-from tests.conftest import CELL, replace_line
+from qugdi import cell, rules, verilog
+from tests.conftest import CELL, ROOT
+
+CASES = ROOT / "tests" / "cases"
+CASE_CELL = "qugdi_case_inv2"
+SOURCES = {
+    "cdl": f"cells/{CASE_CELL}/{CASE_CELL}.cdl",
+    "plan": f"cells/{CASE_CELL}/plan.toml",
+    "rules": "rules.toml",
+    "function": f"cells/{CASE_CELL}/function.toml",
+}
+
+# case file in tests/cases (None removes the source), the source it stands in for,
+# the file:line the message must name, a word of the reason
+READER_ERRORS = [
+    ("cdl_no_subckt.cdl", "cdl", f"{CASE_CELL}.cdl:1", "no .SUBCKT"),
+    ("cdl_no_ends.cdl", "cdl", f"{CASE_CELL}.cdl:8", "no .ENDS"),
+    ("cdl_no_direction.cdl", "cdl", f"{CASE_CELL}.cdl:3", "no *.PININFO direction for Z"),
+    ("cdl_pin_entry_garbled.cdl", "cdl", f"{CASE_CELL}.cdl:4", "garbled pin entry"),
+    ("cdl_line_unreadable.cdl", "cdl", f"{CASE_CELL}.cdl:7", "cannot read"),
+    ("cdl_no_device.cdl", "cdl", f"{CASE_CELL}.cdl:3", "no device"),
+    ("cdl_m2.cdl", "cdl", f"{CASE_CELL}.cdl:8", "m=2"),
+    ("cdl_ng2.cdl", "cdl", f"{CASE_CELL}.cdl:7", "ng=2"),
+    ("cdl_device_named_twice.cdl", "cdl", f"{CASE_CELL}.cdl:7", "named twice"),
+    ("cdl_no_w.cdl", "cdl", f"{CASE_CELL}.cdl:7", "has no w"),
+    ("cdl_size_garbled.cdl", "cdl", f"{CASE_CELL}.cdl:7", "garbled size"),
+    ("cdl_size_not_finite.cdl", "cdl", f"{CASE_CELL}.cdl:7", "not a finite number"),
+    ("cdl_model_unknown.cdl", "cdl", f"{CASE_CELL}.cdl:7", "unknown device model"),
+    (None, "cdl", f"{CASE_CELL}.cdl", "cannot read the schematic"),
+
+    ("plan_placed_twice.toml", "plan", "plan.toml:22", "placed twice"),
+    ("plan_wrong_row.toml", "plan", "plan.toml:14", "not an NMOS"),
+    ("plan_slots_unequal.toml", "plan", "plan.toml:22", "same number"),
+    ("plan_width_inf.toml", "plan", "plan.toml:6", "not a finite number"),
+    ("plan_width_nan.toml", "plan", "plan.toml:9", "not a finite number"),
+    ("plan_width_overflow.toml", "plan", "plan.toml:6", "not a finite number"),
+    ("plan_width_zero.toml", "plan", "plan.toml:6", "garbled width"),
+    ("plan_width_garbled.toml", "plan", "plan.toml:6", "garbled width"),
+    ("plan_width_differs.toml", "plan", "plan.toml:6", "differs from 0.74"),
+    ("plan_tracks_garbled.toml", "plan", "plan.toml:25", "garbled track budget"),
+    ("plan_tracks_zero.toml", "plan", "plan.toml:17", "garbled track budget"),
+    ("plan_pin_not_signal.toml", "plan", "plan.toml:24", "not a signal port"),
+    ("plan_half_no_tracks.toml", "plan", "plan.toml:20", "has no tracks"),
+    ("plan_half_inline.toml", "plan", "plan.toml:1", "two [[half]] tables"),
+    (None, "plan", "plan.toml", "cannot read the plan"),
+
+    ("rules_no_table.toml", "rules", "rules.toml:1", "no [rule] table"),
+    ("rules_no_section.toml", "rules", "rules.toml:18", "cites no section"),
+    ("rules_no_value.toml", "rules", "rules.toml:18", "has no value"),
+    ("rules_value_garbled.toml", "rules", "rules.toml:18", "garbled value"),
+    ("rules_value_negative.toml", "rules", "rules.toml:18", "garbled value"),
+    ("rules_value_nan.toml", "rules", "rules.toml:18", "not a finite number"),
+    ("rules_value_inf.toml", "rules", "rules.toml:18", "not a finite number"),
+    ("rules_value_overflow.toml", "rules", "rules.toml:42", "not a finite number of nm2"),
+    ("rules_value_finer.toml", "rules", "rules.toml:18", "finer than 1 nm"),
+    ("rules_grid_zero.toml", "rules", "rules.toml:6", "above zero"),
+    ("rules_width_zero.toml", "rules", "rules.toml:43", "above zero"),
+    ("rules_not_toml.toml", "rules", "rules.toml:18", "not TOML"),
+    ("rules_missing_rule.toml", "rules", "rules.toml:5", "Cnt.f is missing"),
+    (None, "rules", "rules.toml", "cannot read the rule table"),
+
+    ("function_garbled.toml", "function", "function.toml:4", "follows the operator"),
+    ("function_open_unclosed.toml", "function", "function.toml:4", "never closed"),
+    ("function_close_unopened.toml", "function", "function.toml:4", "closes no '('"),
+    ("function_operator_first.toml", "function", "function.toml:4", "begins with '&'"),
+    ("function_operator_last.toml", "function", "function.toml:4", "ends after the operator"),
+    ("function_names_in_a_row.toml", "function", "function.toml:4", "no binary operator"),
+    ("function_empty.toml", "function", "function.toml:4", "empty"),
+    ("function_parentheses_empty.toml", "function", "function.toml:4", "no operand"),
+    ("function_nesting_deep.toml", "function", "function.toml:4", "deeper than 100"),
+    ("function_input_unknown.toml", "function", "function.toml:4", "C at character 2 is not an input"),
+    ("function_character_unreadable.toml", "function", "function.toml:4", "cannot read '$'"),
+    ("function_not_string.toml", "function", "function.toml:4", "not an expression"),
+    ("function_output_missing.toml", "function", "function.toml:1", "no function for the output Z"),
+    ("function_output_unknown.toml", "function", "function.toml:5", "W is not an output"),
+    (None, "function", "function.toml", "cannot read the functions"),
+]
 
 
-def build(sources):
-    return cell.main([CELL, "--source", str(sources / "cells"), "--rules", str(sources / "rules.toml"),
-                      "--gds", str(sources / "gds")])
+@pytest.fixture
+def case_sources(tmp_path):
+    """A copy of the case cell's sources and the rule table, for one case file to replace."""
+    shutil.copytree(CASES / CASE_CELL, tmp_path / "cells" / CASE_CELL)
+    shutil.copy(ROOT / "tech" / "sg13g2_rules.toml", tmp_path / "rules.toml")
+    return tmp_path
 
 
-def fails_naming(sources, capsys, text):
-    assert build(sources) == 1
-    message = capsys.readouterr().err
-    assert text in message, message
-    assert not (sources / "gds").exists()
+def build(folder, name):
+    return cell.main([name, "--source", str(folder / "cells"), "--rules", str(folder / "rules.toml"),
+                      "--gds", str(folder / "gds")])
+
+
+def write_verilog(folder, name):
+    return verilog.main([name, "--source", str(folder / "cells"), "--out", str(folder / "verilog" / "cells.v")])
 
 
 def test_clean_sources_build(sources):
-    assert build(sources) == 0
+    assert build(sources, CELL) == 0
     assert (sources / "gds" / f"{CELL}.gds").exists()
 
 
-@pytest.mark.parametrize("old, new, reason", [
-    ('"Gat.b" = { value = 0.18,', '"Gat.b" = { wert = 0.18,', "has no value"),
-    ('"Gat.b" = { value = 0.18,', '"Gat.b" = { value = "0.18x",', "garbled value"),
-    ('"Gat.b" = { value = 0.18,', '"Gat.b" = { value = 0.1805,', "finer than 1 nm"),
-])
-def test_rule_table_entry(sources, capsys, old, new, reason):
-    line = replace_line(sources / "rules.toml", old, new)
-    fails_naming(sources, capsys, f"rules.toml:{line}: rule Gat.b")
-    with pytest.raises(InputError, match=reason):
-        rules.load(sources / "rules.toml")
+def test_case_cell_builds(case_sources):
+    assert build(case_sources, CASE_CELL) == 0
+    assert (case_sources / "gds" / f"{CASE_CELL}.gds").exists()
+    assert write_verilog(case_sources, CASE_CELL) == 0
+    text = (case_sources / "verilog" / "cells.v").read_text()
+    assert "assign Y = !A;" in text and "assign Z = ~B;" in text
 
 
-def test_rule_table_missing_rule_and_file(sources, capsys):
-    replace_line(sources / "rules.toml", '"Cnt.f" = { value = 0.11, section = "5.14 Cont" }\n', "")
-    with pytest.raises(InputError, match=r"rules.toml:\d+: rule Cnt.f is missing"):
-        rules.load(sources / "rules.toml")
-    (sources / "rules.toml").unlink()
-    fails_naming(sources, capsys, "rules.toml: cannot read")
+@pytest.mark.parametrize("case, source, place, reason", READER_ERRORS,
+                         ids=[case or f"no_{source}" for case, source, _, _ in READER_ERRORS])
+def test_reader_error(case_sources, capsys, case, source, place, reason):
+    target = case_sources / SOURCES[source]
+    if case is None:
+        target.unlink()
+    else:
+        shutil.copy(CASES / case, target)
+
+    run = write_verilog if source == "function" else build
+    assert run(case_sources, CASE_CELL) == 1
+    message = capsys.readouterr().err
+    assert f"{target.parent / place}: " in message, message
+    assert reason in message, message
+    assert not (case_sources / "gds").exists()
+    assert not (case_sources / "verilog").exists()
 
 
-def test_rule_table_not_toml(sources):
-    replace_line(sources / "rules.toml", '"Gat.b" = {', '"Gat.b" = {{')
-    with pytest.raises(InputError, match=r"rules.toml:\d+: not TOML"):
-        rules.load(sources / "rules.toml")
+def test_rule_table_takes_the_least_values():
+    table = rules.load(CASES / "rules_least_values.toml")
+    assert (table["Grid"], table["M2.a"], table["M1.c"]) == (1, 1, 0)
 
 
-@pytest.mark.parametrize("old, new, reason", [
-    ("MNC3 CON CI n1 VSS sg13_lv_nmos m=1 w=740.00n", "MNC3 CON CI n1 VSS sg13_lv_nmos m=1", "has no w"),
-    ("MNC3 CON CI n1 VSS sg13_lv_nmos m=1 w=740.00n", "MNC3 CON CI n1 VSS sg13_lv_nmos m=1 w=7x0n", "garbled size"),
-    ("MNC3 CON CI n1 VSS sg13_lv_nmos", "MNC3 CON CI n1 VSS nokit_nmos", "unknown device model"),
-])
-def test_schematic_entry(sources, capsys, old, new, reason):
-    path = sources / "cells" / CELL / f"{CELL}.cdl"
-    line = replace_line(path, old, new)
-    fails_naming(sources, capsys, f"{CELL}.cdl:{line}:")
-    with pytest.raises(InputError, match=reason):
-        netlist.read(path, CELL)
+def test_function_nested_to_the_limit(case_sources):
+    shutil.copy(CASES / "function_nesting_limit.toml", case_sources / SOURCES["function"])
+    assert write_verilog(case_sources, CASE_CELL) == 0
+    assert "assign Z = " + "(" * 100 + "B" in (case_sources / "verilog" / "cells.v").read_text()
 
 
-def test_schematic_missing(sources, capsys):
-    (sources / "cells" / CELL / f"{CELL}.cdl").unlink()
-    fails_naming(sources, capsys, "cannot read the schematic")
+@pytest.mark.parametrize("expression", ["A", "A^B^CI", "!(A & ~B) | ~~!CI", "(A & B) | (CI & (A | B))"])
+def test_well_formed_functions(expression):
+    verilog.check_expression(expression, ["A", "B", "CI"], "function.toml:2: S")
 
 
-def read_plan(sources):
-    subcircuit = netlist.read(sources / "cells" / CELL / f"{CELL}.cdl", CELL)
-    return plan.read(sources / "cells" / CELL / "plan.toml", subcircuit)
-
-
-@pytest.mark.parametrize("old, new, reason", [
-    ("tracks = 6\n", "tracks = \"six\"\n", "garbled track budget"),
-    ("MNC3 = 0.74\n", "MNC3 = 0.75\n", "differs from 0.74"),
-    ("MNC3 = 0.74\n", "MNC3 = \"wide\"\n", "garbled width"),
-    ('pins = ["A", "B", "CO"]', 'pins = ["A", "B", "CO", "X"]', "not a signal port"),
-])
-def test_plan_entry(sources, capsys, old, new, reason):
-    line = replace_line(sources / "cells" / CELL / "plan.toml", old, new)
-    fails_naming(sources, capsys, f"plan.toml:{line}:")
-    with pytest.raises(InputError, match=reason):
-        read_plan(sources)
-
-
-def test_plan_missing_key_and_file(sources, capsys):
-    line = replace_line(sources / "cells" / CELL / "plan.toml", "tracks = 6\n", "")
-    with pytest.raises(InputError, match=f"plan.toml:{line - 5}: \\[\\[half\\]\\] has no tracks"):
-        read_plan(sources)
-    (sources / "cells" / CELL / "plan.toml").unlink()
-    fails_naming(sources, capsys, "cannot read the plan")
+def test_functions_of_the_28t_cell():
+    inputs, outputs, table = verilog.functions(CELL)
+    assert inputs == ["A", "B", "CI"] and outputs == ["CO", "S"]
+    for a in (0, 1):
+        for b in (0, 1):
+            for ci in (0, 1):
+                names = {"A": a, "B": b, "CI": ci}
+                python = {port: table[port].replace("!", "1 ^ ") for port in outputs}
+                assert eval(python["S"], {}, names) == (a + b + ci) % 2
+                assert eval(python["CO"], {}, names) == int(a + b + ci >= 2)

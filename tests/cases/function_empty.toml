@@ -1,0 +1,4 @@
+# case: an empty function
+# output functions in Verilog expression syntax, for the functional model
+Y = "!A"
+Z = ""

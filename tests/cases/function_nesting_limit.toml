@@ -1,0 +1,4 @@
+# case: 100 nested parentheses, the limit
+# output functions in Verilog expression syntax, for the functional model
+Y = "!A"
+Z = "((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((((B))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))))"

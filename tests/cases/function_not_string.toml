@@ -1,0 +1,4 @@
+# case: Z is a number
+# output functions in Verilog expression syntax, for the functional model
+Y = "!A"
+Z = 1

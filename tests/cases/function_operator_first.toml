@@ -1,0 +1,4 @@
+# case: an operator first
+# output functions in Verilog expression syntax, for the functional model
+Y = "!A"
+Z = "& B"

@@ -1,0 +1,3 @@
+# case: no function for Z
+# output functions in Verilog expression syntax, for the functional model
+Y = "!A"

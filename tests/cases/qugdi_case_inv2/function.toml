@@ -1,0 +1,3 @@
+# output functions in Verilog expression syntax, for the functional model
+Y = "!A"
+Z = "~B"
