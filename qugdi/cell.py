@@ -48,6 +48,12 @@ def _gates(drawing, half, crossing_columns, template, rules):
     return pads
 
 
+def pin_trunk(trunks, pin):
+    """The trunk piece that carries a pin's shape: the longest of its net, the leftmost of equals."""
+    pieces = [trunk for trunk in trunks if trunk.net.split("/")[0] == pin]
+    return max(pieces, key=lambda piece: (piece.x1 - piece.x0, -piece.x0))
+
+
 def draw_half(name, half, placement, template, rules, router_rules):
     """One half in its own coordinates, routed; returns the drawing and the routing."""
     drawing = Drawing()
@@ -107,8 +113,7 @@ def draw_half(name, half, placement, template, rules, router_rules):
     for branch in routing.branches:
         bar(drawing, branch.x, branch.lo, branch.hi, rules)
     for pin in half.pins:
-        pieces = [trunk for trunk in routing.trunks if trunk.net.split("/")[0] == pin]
-        trunk = max(pieces, key=lambda piece: (piece.x1 - piece.x0, -piece.x0))
+        trunk = pin_trunk(routing.trunks, pin)
         drawing.rect(METAL2_PIN, trunk.x0, trunk.y - wire_half, trunk.x1, trunk.y + wire_half)
         drawing.label(METAL2_TEXT, pin, (trunk.x0 + trunk.x1) // 2, trunk.y)
     return drawing, routing, columns

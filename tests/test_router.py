@@ -159,11 +159,21 @@ def test_column_limits_pass():
     check(route(case, RULES), case)
 
 
+def test_trunk_may_end_on_the_range():
+    case = channel(("A", 0, 500, 800), ("A", 500, 500, 800), x_min=-145, x_max=645)
+    routing = route(case, RULES)
+    check(routing, case)
+    assert [(trunk.x0, trunk.x1) for trunk in routing.trunks] == [(-145, 645)]
+
+
 @pytest.mark.parametrize("terminals, settings, message", [
     ([("A", 0, 500, 800), ("A", 409, 500, 800)], {}, "columns x = 0 and x = 409 are closer than 410 nm"),
     ([("A", 0, 500, 800), ("B", 0, 979, 1200)], {}, "column x = 0 cannot be routed: A ends at 800"),
     ([("A", 0, 100, 200), ("A", 0, 900, 1000), ("B", 0, 450, 550)], {}, "A from 100 to 1000 and B from 450"),
     ([("A", 0, 800, 500)], {}, "terminal of A at x = 0 runs from 800 to 500"),
+    ([("A", 0, 500, 500)], {}, "terminal of A at x = 0 runs from 500 to 500"),
+    ([(5, 0, 500, 800)], {}, "garbled terminal"),
+    ([("", 0, 500, 800)], {}, "garbled terminal"),
     ([("A", 0.5, 500, 800)], {}, "is not in integer nanometres"),
     ([("A/1", 0, 500, 800)], {}, "net name A/1"),
     ([], {}, "no terminals"),
@@ -172,9 +182,17 @@ def test_column_limits_pass():
     ([("A", 0, 500, 800)], {"pins": {1: 500}}, "garbled pins"),
     ([("A", 0, 500, 800)], {"pins": {"A": 1201}, "x_min": -200, "x_max": 1000}, "pin A needs 1201 nm"),
     ([("A", 0, 500, 800), ("A", 500, 500, 800)], {"x_min": -144}, "trunk of A from -145 to 645 leaves"),
+    ([("A", 0, 500, 800), ("A", 500, 500, 800)], {"x_max": 644}, "trunk of A from -145 to 645 leaves"),
     ([("A", 0, 500, 800)], {"tracks": (140, 560, 140)}, "name one y twice"),
 ])
 def test_garbled_input(terminals, settings, message):
     with pytest.raises(RouteError, match="qugdi_test half sum: ") as error:
         route(channel(*terminals, **settings), RULES)
     assert message in str(error.value)
+
+
+def test_terminal_of_another_type_is_refused():
+    case = channel(("A", 0, 500, 800))
+    case = Channel(case.cell, case.half, case.tracks, (("A", 0, 500, 800),), {}, case.x_min, case.x_max)
+    with pytest.raises(RouteError, match="garbled terminal"):
+        route(case, RULES)
