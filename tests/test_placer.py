@@ -1,6 +1,8 @@
 import pytest
 
-from qugdi import netlist, placer
+from qugdi import netlist, placer, plan, rules, template
+
+TEMPLATE = template.make(rules.load())
 
 
 def device(name, drain, source):
@@ -27,3 +29,28 @@ def test_orient_flips_an_earlier_device_when_a_later_one_needs_it():
 def test_orient_counts_an_unavoidable_break():
     row = placer.orient([device("M1", "a", "b"), device("M2", "c", "d"), device("M3", "b", "e")])
     assert breaks(row) == 2
+
+
+def _cell(widths):
+    """Two inverters a half, sharing their rail contact; widths of the two N devices of each half."""
+    devices, halves = [], []
+    for half, (left, right) in zip(("lower", "upper"), widths):
+        names = [f"M{half}{side}" for side in ("left", "right")]
+        outputs = [f"{half}_{side}" for side in ("left", "right")]
+        devices += [netlist.Device(names[0] + "N", "n", outputs[0], "g" + names[0], "VSS", "VSS", left, 130, 1),
+                    netlist.Device(names[1] + "N", "n", outputs[1], "g" + names[1], "VSS", "VSS", right, 130, 1),
+                    netlist.Device(names[0] + "P", "p", outputs[0], "g" + names[0], "VDD", "VDD", 1000, 130, 1),
+                    netlist.Device(names[1] + "P", "p", outputs[1], "g" + names[1], "VDD", "VDD", 1000, 130, 1)]
+        halves.append(plan.Half(half, tuple(name + "N" for name in names), tuple(name + "P" for name in names),
+                                (), 6))
+    subcircuit = netlist.Subcircuit("qugdi_test", (), {}, tuple(devices), "test.cdl")
+    return subcircuit, plan.Plan("qugdi_test", {}, tuple(halves), "plan.toml")
+
+
+@pytest.mark.parametrize("widths", [((500, 740), (740, 500)), ((740, 500), (500, 740))])
+def test_shared_contact_takes_the_wider_device(widths):
+    placement = placer.place(*_cell(widths), TEMPLATE)
+    for half in placement.halves:
+        shared = [contact for contact in half.contacts if contact.net == "VSS"]
+        assert len(shared) == 1
+        assert shared[0].width == 740
