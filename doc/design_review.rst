@@ -1,10 +1,13 @@
 Design review findings
 ======================
 
-The plan of qugdi had two reviews. The first found the ten faults below, and the architecture was
-changed for each. The second, on the changed plan, found five more cases. This page gives each
-case in short, its fix and what covers it in the project as it stands. A part that is not built
-yet has a row in ``signoff/pending`` that carries the rule it must follow.
+The plan of qugdi had three reviews. The first found the ten faults below, and the architecture
+was changed for each. The second, on the changed plan, found five more cases. The third, after
+the first cell was drawn, found five faults in the plan as it changed then (findings 11 to 15 of
+the design review of the qugdi architecture, section Third review). This page gives each case in
+short, its fix and what covers it in the project as it stands. The covered-by column names only a
+test or a run that exists. A part that is not built yet says so there, and its row in
+``signoff/pending`` carries the rule it must follow.
 
 Sign-off figures quoted here come from ``signoff run signoff/qugdi.toml`` as ``make check`` runs
 it, in ``build/signoff/qugdi/report.json``.
@@ -25,70 +28,72 @@ First review
      - The GDI sum mux's output F drove the gates of the second sum mux unrestored. With the
        weak 1 of an NMOS near 0.6 V at 1.2 V, vector (1, 0, 1) gives a wrong S.
      - high
-     - F is restored before it selects, and every GDI output has a restoring stage.
-     - Not built. ``plan:cell:qugdi_fa_gdi14_1`` in ``signoff/pending``.
+     - F is restored before it selects, and every GDI output has a restoring stage. Row
+       ``plan:cell:qugdi_fa_gdi14_1``.
+     - not built yet
    * - 2
      - A leaf with one inverting restorer after a core that gives Y gives the inverse of Y at
        its pin.
      - high
      - The restoring stage is an inverter, then a second inverter where the core cannot give
-       the complement.
-     - Not built. Rows ``plan:cell:qugdi_gdimux2_1`` and the other leaves.
+       the complement. Rows ``plan:cell:qugdi_gdimux2_1`` and the other leaves.
+     - not built yet
    * - 3
      - The platform's power grid drops via stacks through Metal2 onto every rail. A cell net
        crossing the VDD rail on Metal2 shorts to VDD under a strap.
      - high
      - The cells cross the VDD rail on poly only, through a gap in the NWell tap, and draw no
-       Metal2 over any rail (second review, case 1).
-     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``. The strapped block is not built
-       (``plan:block:sampler``).
+       Metal2 over any rail (second review, case 1). The strapped block is row
+       ``plan:block:sampler``.
+     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``
    * - 4
      - A Metal1 trunk channel between the gate pads of the 28T adder holds one track, and the
        sum half needs at least five.
      - high
      - Trunks are Metal2 over the whole half on the 0.42 um grid, six of which take a via clear
        of the rails. Branches are vertical Metal1.
-     - ``tests/test_cell.py::test_router_fits_the_28t_netlist``. Each half of qugdi_fa_cmos28_1
-       uses 5 of its 6 tracks. Sign-off drc and lvs pass.
+     - ``tests/test_cell.py::test_router_fits_the_28t_netlist`` and ``test_track_budget``
+       (the cell builds with a budget of 5 tracks and stops at 4). Each half of
+       qugdi_fa_cmos28_1 uses 5 of its 6 tracks, as ``make`` prints. Sign-off drc and lvs pass.
    * - 5
      - Two nets on one track either merge, which only LVS sees, or keep legal spacing, so the
        router fault could not fail DRC.
      - high
-     - The fault has two entries, one for lvs and one for drc, and the entry that is not caught
-       stays listed.
-     - Sign-off faults. The lvs entry is caught (ports A, B, CI, CO and S shorted). The drc
-       entry is not: the trunks overlap and merge, and the deck passes the merged shape. Row
-       ``qugdi:faults:router_shared_track_drc``. Both entries rebuild the GDS only
-       (``make gds``), since in the full build the LEF writer stops first on a pin shape that
-       holds two nets.
+     - Two patches of the router, each with its own entry (finding 13).
+     - Sign-off faults, entries ``router_shared_track`` (lvs) and ``router_track_spacing``
+       (drc), results under finding 13.
    * - 6
      - The carry-select cut could not be made in a plan, which holds no wiring.
      - medium
-     - The patch goes on a copy of the cell generator.
-     - Not built. Row ``plan:fault:carry_select_cut``.
+     - The patch goes on a copy of the cell generator. Row ``plan:fault:carry_select_cut``.
+     - not built yet
    * - 7
      - The toggle bisection had no result at its bounds and judged cycles before the ripple
        latency.
      - medium
      - Latency first, both bounds simulated first, cycles judged after latency plus a period.
-     - Not built. Row ``plan:bench:toggle``.
+       Row ``plan:bench:toggle``.
+     - not built yet
    * - 8
      - The contacted gate pitch is 0.51 um, so branches on the 0.48 um grid drift off the
        contacts.
      - medium
      - Branch columns follow the terminals. The template puts columns 0.41 um apart (a Via1 and
-       its spacing), so any branch may pass its neighbours, and a gate takes 0.82 um.
-     - Sign-off drc. ``tests/test_cell.py::test_drawn_value_meets_rule``.
+       its spacing), so any branch may pass its neighbours, and a gate takes 0.82 um. Spacing
+       pair by pair is row ``plan:generator:column_spacing``.
+     - Sign-off drc on qugdi_fa_cmos28_1.
    * - 9
      - Characterisation at five corners did not fit the CI time.
      - high
      - Three corners in CI, side states screened at one point, one ngspice process a table.
-     - Not built. Row ``plan:view:liberty``.
+       Row ``plan:view:liberty``.
+     - not built yet
    * - 10
      - The toggle bench at every corner did not fit the CI time.
      - high
-     - Toggle rows at typ 1.2 V and typ 0.8 V only, at most 8 bisection steps.
-     - Not built. Row ``plan:bench:toggle``.
+     - Toggle rows at typ 1.2 V and typ 0.8 V only, at most 8 bisection steps. Row
+       ``plan:bench:toggle``.
+     - not built yet
 
 Second review
 -------------
@@ -108,35 +113,92 @@ Second review
      - high
      - Fixed in the generator: only gates lined up in both P rows cross, on poly, and no Metal2
        lies over a rail. qugdi_fa_cmos28_1 needs no other crossing. The sampler block must use
-       the kit's strapped grid.
-     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``. Row ``plan:block:sampler``.
+       the kit's strapped grid (row ``plan:block:sampler``).
+     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``
    * - 2
      - At 0.8 V a 1 passed by an NMOS stays below a 0 passed by a PMOS, so no restorer can
        separate them, and the carry path has two such devices in series.
      - high
-     - Each GDI mux device gets a parallel device of the opposite type on the complemented
-       select (full-swing GDI), counted apart from the core.
-     - ``make pass-levels`` (``benches/pass_levels.sp``, W 0.5 um, L 0.13 um into 2 fF, typical,
-       25 C) shows the case: at 0.8 V the passed 1 is at 0.279 V after 0.1 ns and 0.391 V after
-       1 ns, the passed 0 at 0.545 V and 0.419 V. The GDI cells are not built. Rows
-       ``plan:cell:qugdi_fa_gdi14_1`` and the GDI leaves.
+     - The GDI adder that the paper draws is rated for 1.08 to 1.32 V only, and a full-swing
+       form holds 0.8 V. Rows ``plan:cell:qugdi_fa_gdi14_1`` and
+       ``plan:cell:qugdi_fa_gdi14fs_1``.
+     - The case itself: ``tests/test_benches.py::test_pass_levels`` runs
+       ``benches/pass_levels.sp`` (W 0.5 um, L 0.13 um into 2 fF, typical, 25 C) and holds the
+       passed 1 below the passed 0 at 0.8 V and above it by 1 ns at 1.2 V. ``make pass-levels``
+       prints the levels. The GDI cells are not built yet.
    * - 3
      - The 20-device transmission-gate adder has no restorer, so S and CO leave from pass gates
        and CI ripples through 16 gates in series.
      - high
      - The muxes select complemented data, and an inverter drives S and one drives CO: 20 + 4
-       devices.
-     - Not built. Row ``plan:cell:qugdi_fa_tga20_1``.
+       devices. Row ``plan:cell:qugdi_fa_tga20_1``.
+     - not built yet
    * - 4
      - Liberty holding only the slowest side state makes hold checks optimistic.
      - high
      - Each side state becomes an arc with its own 'when', and the default arc takes the
-       greatest value at each grid point.
-     - Not built. Row ``plan:view:liberty``.
+       greatest value at each grid point. Row ``plan:view:liberty``.
+     - not built yet
    * - 5
      - The toggle bench in one propagate state measures one of two different carry paths of
        the GDI adder.
      - medium
      - The bench runs with A = 1, B = 0 and with A = 0, B = 1 and reports the lower rate and its
-       state.
-     - Not built. Row ``plan:bench:toggle``.
+       state. Row ``plan:bench:toggle``.
+     - not built yet
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 11
+     - The toggle bench in every topology, state and supply, with block and kit chains, did not
+       fit the sign-off time in CI.
+     - high
+     - CI runs only the spec rows of the fastest cell chain. The rest runs under ``make study``.
+       Rows ``plan:bench:toggle`` and ``plan:bench:toggle_blocks``.
+     - not built yet
+   * - 12
+     - Per-state Liberty tables on a 7 by 7 grid broke the characterisation time.
+     - high
+     - Per-state tables on a 5 by 5 grid, the arc without 'when' on 7 by 7. Row
+       ``plan:view:liberty``.
+     - not built yet
+   * - 13
+     - One router patch could not fail both drc and lvs.
+     - medium
+     - Two patches, each a deliberate test bug with its own entry.
+       ``tests/faults/router_shared_track.patch`` ignores the spans, so trunks of different
+       nets overlap and merge. ``tests/faults/router_track_spacing.patch`` leaves the Metal2
+       spacing out of the widened spans, so in qugdi_fa_cmos28_1 the trunks of SN and CI end
+       0.12 um apart on one track.
+     - Sign-off faults. ``router_shared_track`` is caught by lvs. ``router_track_spacing`` is
+       caught by drc (M2.b at 2.925, 5.04 in a patched copy with
+       ``signoff run --only drc,lvs``). The same copy also failed lvs, with SN and CI joined,
+       where the review expected two nets. Both entries rebuild the GDS only (``make gds``),
+       since in the full build the LEF writer stops first on a pin shape that holds two nets.
+   * - 14
+     - Two configurations shared one Liberty file per corner and one routed block.
+     - medium
+     - Liberty per configuration and corner, a sampler for each configuration. Rows
+       ``plan:view:liberty_1v2``, ``plan:config:qugdi_1v2`` and ``plan:block:sampler_1v2``.
+     - not built yet
+   * - 15
+     - The carry-first target and its balance rested on one propagate state at 1.2 V.
+     - medium
+     - Each state is balanced by its own devices, and rise and fall may differ by at most 15 %
+       of the half period at the toggle rate in both states at 1.2 V and 0.8 V. Row
+       ``plan:cell:qugdi_fa_cmos28_1:carry_first``.
+     - For the present sizes, at 1.2 V only:
+       ``tests/test_benches.py::test_carry_balance_of_the_extracted_cell`` reads the ripple
+       delays of the extracted cell in both states off the waveforms, checks the deck's
+       measures against them and bounds rise against fall. The 15 % bound needs the toggle
+       bench and is not built yet.
