@@ -8,7 +8,7 @@ import pytest
 from qugdi import InputError, cell, devices, layers, netlist, rules as rule_table, template as templates
 from qugdi.router import Trunk
 from qugdi.template import CELL_HEIGHT, HALF_HEIGHT, RAIL_HALF
-from tests.conftest import CELL, ROOT, replace_line
+from tests.conftest import CELL, ROOT
 
 RULES = rule_table.load()
 TEMPLATE = templates.make(RULES)
