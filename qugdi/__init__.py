@@ -35,13 +35,17 @@ def line_of(text, key, after=0):
     return 0
 
 
-def scaled(value, scale):
-    """A number from a source times a scale; None if the product is not finite.
+def whole(value, scale, unit):
+    """A number from a source times a scale, in whole nm or nm2; ValueError says what is wrong.
 
     TOML reads nan, inf and integers of any size, and a long CDL size reads as inf, so the
     product can be nan or inf or overflow a float."""
     try:
         product = float(value) * scale
     except OverflowError:
-        return None
-    return product if math.isfinite(product) else None
+        product = math.inf
+    if not math.isfinite(product):
+        raise ValueError(f"is not a finite number of {unit}")
+    if abs(product - round(product)) > 1e-6:
+        raise ValueError("is finer than 1 nm")
+    return int(round(product))

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from qugdi import InputError, scaled
+from qugdi import InputError, whole
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SCALE = {"": 1e6, "u": 1e3, "n": 1.0}
@@ -34,12 +34,10 @@ def _length(text, path, number):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+)([un]?)", text.strip().lower())
     if not match:
         raise InputError(f"{path}:{number}: garbled size {text!r}")
-    value = scaled(float(match.group(1)), SCALE[match.group(2)])
-    if value is None:
-        raise InputError(f"{path}:{number}: size {text!r} is not a finite number of nm")
-    if abs(value - round(value)) > 1e-6:
-        raise InputError(f"{path}:{number}: size {text!r} is finer than 1 nm")
-    return int(round(value))
+    try:
+        return whole(match.group(1), SCALE[match.group(2)], "nm")
+    except ValueError as error:
+        raise InputError(f"{path}:{number}: size {text!r} {error}") from None
 
 
 def read(path, name):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from qugdi import InputError, line_of, read_toml, scaled, where
+from qugdi import InputError, line_of, read_toml, where, whole
 
 EMPTY = "."
 
@@ -51,12 +51,10 @@ def read(path, subcircuit):
             raise InputError(f"{where(path, line)}: {name} is not a device of {subcircuit.path}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise InputError(f"{where(path, line)}: garbled width {value!r} for {name}")
-        exact = scaled(value, 1e3)
-        if exact is None:
-            raise InputError(f"{where(path, line)}: width {value!r} of {name} is not a finite number of nm")
-        nanometres = int(round(exact))
-        if abs(exact - nanometres) > 1e-6:
-            raise InputError(f"{where(path, line)}: width {value} of {name} is finer than 1 nm")
+        try:
+            nanometres = whole(value, 1e3, "nm")
+        except ValueError as error:
+            raise InputError(f"{where(path, line)}: width {value!r} of {name} {error}") from None
         if nanometres != devices[name].width:
             raise InputError(f"{where(path, line)}: width {value} of {name} differs from "
                              f"{devices[name].width / 1000} in {subcircuit.path}:{devices[name].line}")

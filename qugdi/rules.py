@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from qugdi import InputError, line_of, read_toml, scaled, where
+from qugdi import InputError, line_of, read_toml, where, whole
 
 RULE_FILE = Path(__file__).resolve().parent.parent / "tech" / "sg13g2_rules.toml"
 
@@ -50,17 +50,14 @@ def load(path=RULE_FILE, required=REQUIRED):
         if not isinstance(entry.get("section"), str) or not entry["section"].strip():
             raise InputError(f"{where(path, line)}: rule {name} cites no section")
         area = name in ("Act.d", "Gat.e", "M1.d", "M2.d")
-        unit = "nm2" if area else "nm"
-        exact = scaled(value, 1e6 if area else 1e3)
-        if exact is None:
-            raise InputError(f"{where(path, line)}: rule {name} value {value!r} is not a finite number of {unit}")
-        if abs(exact - round(exact)) > 1e-6:
-            raise InputError(f"{where(path, line)}: rule {name} value {value} is finer than 1 nm")
+        try:
+            values[name] = whole(value, 1e6 if area else 1e3, "nm2" if area else "nm")
+        except ValueError as error:
+            raise InputError(f"{where(path, line)}: rule {name} value {value!r} {error}") from None
 
         # later steps divide by the grid and by widths
-        if exact == 0 and (name == "Grid" or name.endswith(".a")):
+        if values[name] == 0 and (name == "Grid" or name.endswith(".a")):
             raise InputError(f"{where(path, line)}: rule {name} is a grid or width and must be above zero")
-        values[name] = int(round(exact))
         sections[name] = entry["section"]
 
     for name in required:
