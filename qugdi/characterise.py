@@ -1,0 +1,862 @@
+import argparse
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from qugdi import InputError, liberty, netlist, read_toml, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# input slews (ns, 20 to 80 %) and loads (pF) of the 7 by 7 grid
+SLEWS = (0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.6)
+LOADS = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08)
+
+# rows and columns of the 7 by 7 grid that the 5 by 5 per-state tables use
+STATE_INDICES = (0, 2, 3, 5, 6)
+STATE_POINTS = tuple(itertools.product(STATE_INDICES, STATE_INDICES))
+ALL_POINTS = tuple(itertools.product(range(len(SLEWS)), range(len(LOADS))))
+
+# 0.2 ns and 0.01 pF, the middle of the 5 by 5 grid
+SCREEN = (3, 3)
+
+# 0.08 ns and 0.01 pF, the entry that the Verilog delays and the datasheets quote
+REFERENCE = (2, 3)
+
+# what the Liberty header states, and the runs use
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50,
+    "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50,
+    "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 20,
+    "slew_lower_threshold_pct_fall": 20,
+    "slew_upper_threshold_pct_rise": 80,
+    "slew_upper_threshold_pct_fall": 80,
+    "slew_derate_from_library": 1,
+}
+
+MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+SUPPLIES = ("VDD", "VSS")
+
+# ngspice's own step control, tightened until delays and slews agree with a 0.1 ps fixed-step run
+# within 1 ps, at about 100 to 150 steps a run
+OPTIONS = "reltol=1e-5 trtol=1"
+
+# edge start, and the window after the ramp, doubled at most this many times until the outputs settle
+START_NS = 0.02
+SETTLE_NS = 0.5
+SETTLE_OHMS = 40e3
+DOUBLINGS = 5
+
+# an output has settled when it lies within this share of the supply from its rail
+SETTLED = 0.02
+
+
+class CharacteriseError(Exception):
+    """A run that failed or gave no answer; no Liberty is written."""
+
+
+class Unsettled(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Transition:
+    cell: str
+    pin: str
+    state: tuple
+    edge: str
+
+    def label(self):
+        state = " ".join(f"{pin}={level}" for pin, level in self.state)
+        return f"{self.cell} {self.pin} {self.edge} with {state or 'no side input'}"
+
+
+@dataclass(frozen=True)
+class Point:
+    timing: dict
+    supply_charge: float
+    input_charge: float
+    split: float
+    stop: float
+    loads_charged: tuple
+
+
+@dataclass(frozen=True)
+class Leakage:
+    power: float
+    supply_current: float
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple
+    inputs: list
+    outputs: list
+    functions: dict
+    area: float
+    netlist: Path
+
+
+def ramp_ns(slew):
+    """Full rail-to-rail time of the straight ramp whose slew between the header's thresholds is slew."""
+    lower = THRESHOLDS["slew_lower_threshold_pct_rise"] / 100
+    upper = THRESHOLDS["slew_upper_threshold_pct_rise"] / 100
+    return slew * THRESHOLDS["slew_derate_from_library"] / (upper - lower)
+
+
+def read_corners(path, names):
+    _, table = read_toml(path, "limits")
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise InputError(f"{path}: a [[corner]] cannot be read ({error})") from None
+    chosen = []
+    for name in names:
+        if name not in corners:
+            raise InputError(f"{path}: no [[corner]] named {name}; it has {', '.join(corners) or 'none'}")
+        if corners[name].process not in MODELS:
+            raise InputError(f"{path}: corner {name} has process {corners[name].process!r}, not one of {', '.join(MODELS)}")
+        chosen.append(corners[name])
+    return chosen
+
+
+def read_area(lef, name):
+    try:
+        text = Path(lef).read_text()
+    except OSError as error:
+        raise InputError(f"{lef}: cannot read the LEF ({error.strerror})") from None
+    match = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.M | re.S)
+    size = match and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", match.group(1), re.M)
+    if not size:
+        raise InputError(f"{lef}: no MACRO {name} with a SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def check_extracted(path, cell):
+    """The extracted netlist must hold the cell with the schematic's ports in their order."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the extracted netlist ({error.strerror}); "
+                         "make extract writes it with signoff extract") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
+            if tuple(words[2:]) != cell.ports:
+                raise InputError(f"{path}:{number}: ports {' '.join(words[2:])} differ from the schematic's "
+                                 f"{' '.join(cell.ports)}")
+            if not re.search(rf"^\.ends\b", text, re.M | re.I):
+                raise InputError(f"{path}: .subckt {cell.name} has no .ends")
+            return
+    raise InputError(f"{path}: no .subckt {cell.name}")
+
+
+def read_cell(name, source, extracted, lef):
+    subcircuit = netlist.read(Path(source) / name / f"{name}.cdl", name)
+    inputs, outputs, table = verilog.functions(name, Path(source) / name)
+    for port in subcircuit.ports:
+        if subcircuit.directions[port] == "B" and port not in SUPPLIES:
+            raise InputError(f"{subcircuit.path}: {port} is neither a signal nor one of {', '.join(SUPPLIES)}")
+    functions = {output: liberty.parse_function(table[output]) for output in outputs}
+    cell = Cell(name, subcircuit.ports, inputs, outputs, functions, read_area(lef, name),
+                Path(extracted) / f"{name}.spice")
+    check_extracted(cell.netlist, cell)
+    return cell
+
+
+def switching(cell, transition):
+    """Outputs that change in a transition, each with its own edge."""
+    before = dict(transition.state)
+    before[transition.pin] = 0 if transition.edge == "rise" else 1
+    after = dict(before, **{transition.pin: 1 - before[transition.pin]})
+    moved = {}
+    for output in cell.outputs:
+        old, new = liberty.evaluate(cell.functions[output], before), liberty.evaluate(cell.functions[output], after)
+        if old != new:
+            moved[output] = "rise" if new else "fall"
+    return moved
+
+
+def energy_output(cell, transition):
+    """The one output whose internal_power holds a transition's energy, so that a power tool that
+    adds the tables of every output that moves counts it once: of the outputs that the transition
+    moves, the one that its pin moves most often, the first in port order on a tie."""
+    moved = switching(cell, transition)
+    counts = {output: 0 for output in cell.outputs}
+    for other in transitions(cell):
+        if other.pin == transition.pin:
+            for output in switching(cell, other):
+                counts[output] += 1
+    return max((output for output in cell.outputs if output in moved), key=lambda output: counts[output])
+
+
+def transitions(cell):
+    """Every single-input transition that moves an output, side states in counting order."""
+    found = []
+    for pin in cell.inputs:
+        side = [other for other in cell.inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(side)):
+            for edge in ("rise", "fall"):
+                transition = Transition(cell.name, pin, tuple(zip(side, levels)), edge)
+                if switching(cell, transition):
+                    found.append(transition)
+    return found
+
+
+def crossing(times, volts, level, rising):
+    """Time of the last crossing of a level in one direction, by linear interpolation; None if none."""
+    found = None
+    for index in range(1, len(times)):
+        before, after = volts[index - 1], volts[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            found = times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+    return found
+
+
+def delay_and_slew(times, input_volts, output_volts, vdd, input_edge, output_edge):
+    """Delay from the input's to the output's threshold, and the output's slew between the slew
+    thresholds, by the header's percentages; the output's last crossings count."""
+    input_rising, output_rising = input_edge == "rise", output_edge == "rise"
+    level_in = vdd * THRESHOLDS[f"input_threshold_pct_{input_edge}"] / 100
+    level_out = vdd * THRESHOLDS[f"output_threshold_pct_{output_edge}"] / 100
+    lower = vdd * THRESHOLDS[f"slew_lower_threshold_pct_{output_edge}"] / 100
+    upper = vdd * THRESHOLDS[f"slew_upper_threshold_pct_{output_edge}"] / 100
+
+    start = crossing(times, input_volts, level_in, input_rising)
+    middle = crossing(times, output_volts, level_out, output_rising)
+    low = crossing(times, output_volts, lower, output_rising)
+    high = crossing(times, output_volts, upper, output_rising)
+    if None in (start, middle, low, high):
+        raise Unsettled(f"the output does not cross all thresholds ({output_edge})")
+    slew = (high - low) / THRESHOLDS["slew_derate_from_library"]
+    if not output_rising:
+        slew = -slew
+    if slew <= 0:
+        raise Unsettled(f"the output's slew thresholds come in the wrong order ({output_edge})")
+    return middle - start, slew
+
+
+def settled(output_volts, vdd, output_edge):
+    target = vdd if output_edge == "rise" else 0.0
+    return abs(output_volts[-1] - target) <= SETTLED * vdd
+
+
+def integral(times, values):
+    return sum((times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2
+               for index in range(1, len(times)))
+
+
+def internal_energy(supply_charge, vdd, leakage_before, leakage_after, split, stop, loads_charged):
+    """Energy from the supply over a run from time 0, less leakage (the DC currents of the states
+    before and after, split at the input's threshold crossing) and the C V^2 that charges each
+    rising output's load. The charge is the trapezoidal integral of ngspice's own current samples,
+    which is exact under its trapezoidal method even where those samples ring."""
+    leakage = vdd * (leakage_before * split + leakage_after * (stop - split))
+    return vdd * supply_charge - leakage - sum(load * vdd * vdd for load in loads_charged)
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file, which repeats the time before each vector."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise CharacteriseError(f"ngspice wrote no {path}") from None
+    columns = [[] for _ in range(count + 1)]
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: cannot read {line!r}") from None
+        if len(values) != 2 * count:
+            raise CharacteriseError(f"{path}:{number}: {len(values)} values, not {2 * count}")
+        columns[0].append(values[0])
+        for index in range(count):
+            columns[index + 1].append(values[2 * index + 1])
+    if len(columns[0]) < 3:
+        raise CharacteriseError(f"{path}: holds {len(columns[0])} time points")
+    return columns
+
+
+def node(port):
+    return port.lower()
+
+
+def source(port):
+    return f"v{port.lower()}"
+
+
+def load(port):
+    return f"c{port.lower()}"
+
+
+def deck(cell, corner, levels):
+    lines = [f"characterisation of {cell.name} at {corner.name}",
+             f".lib cornerMOSlv.lib {MODELS[corner.process]}",
+             f".include {cell.netlist.resolve()}",
+             f".temp {corner.temp:g}",
+             f".option {OPTIONS}",
+             f"vvdd vdd 0 {corner.vdd:g}",
+             "vvss vss 0 0"]
+    for pin in cell.inputs:
+        lines.append(f"{source(pin)} {node(pin)} 0 {levels.get(pin, 0) * corner.vdd:g}")
+    for output in cell.outputs:
+        lines.append(f"{load(output)} {node(output)} 0 {LOADS[0]}p")
+    lines.append(f"xcell {' '.join(node(port) for port in cell.ports)} {cell.name}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class Spice:
+    """One ngspice process in pipe mode, in one worker's folder, driven command by command."""
+
+    ERROR = re.compile(r"error|timestep too small|aborted|singular matrix", re.I)
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CharacteriseError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+        init = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        try:
+            shutil.copy(init, self.folder / ".spiceinit")
+        except OSError as error:
+            raise CharacteriseError(f"cannot copy the kit's {init} ({error.strerror})") from None
+        with open(self.folder / ".spiceinit", "a") as spiceinit:
+            spiceinit.write("set num_threads=1\n")
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise CharacteriseError(f"cannot start ngspice ({error.strerror})") from None
+        self.count = 0
+        self.runs = 0
+
+    def command(self, *lines):
+        self.count += 1
+        marker = f"qugdi_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise CharacteriseError("ngspice stopped taking commands") from None
+        said = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise CharacteriseError("ngspice ended during " + "; ".join(lines) + "\n" + "".join(said[-20:]))
+            if line.strip() == marker:
+                break
+            said.append(line)
+        errors = [line.strip() for line in said if self.ERROR.search(line)]
+        if errors:
+            raise CharacteriseError("ngspice: " + "; ".join(errors[:5]) + " (after " + "; ".join(lines) + ")")
+        return said
+
+    def load(self, text, name):
+        (self.folder / name).write_text(text)
+        self.command(f"source {name}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.process.wait()
+
+
+def characterise_point(spice, cell, corner, transition, point, settle):
+    """Delay, slew, energy and input charge of one transition at one grid point."""
+    slew, capacitance = SLEWS[point[0]], LOADS[point[1]]
+    moved = switching(cell, transition)
+    ramp = ramp_ns(slew)
+    low, high = (0.0, corner.vdd) if transition.edge == "rise" else (corner.vdd, 0.0)
+    vectors = [f"v({node(transition.pin)})"] + [f"v({node(output)})" for output in moved] + \
+        ["i(vvdd)", f"i({source(transition.pin)})"]
+    data = spice.folder / "wave.txt"
+
+    for _ in range(DOUBLINGS + 1):
+        stop = START_NS + ramp + settle
+        data.unlink(missing_ok=True)
+        spice.command(*[f"alter {load(output)} = {capacitance}p" for output in cell.outputs],
+                      f"alter @{source(transition.pin)}[pwl] = [ 0 {low:g} {START_NS}n {low:g} "
+                      f"{START_NS + ramp:.6g}n {high:g} ]",
+                      f"tran 1p {stop:.6g}n 0 {stop:.6g}n",
+                      f"wrdata {data.name} {' '.join(vectors)}",
+                      "destroy all")
+        spice.runs += 1
+        columns = read_columns(data, len(vectors))
+        times, pin_volts = columns[0], columns[1]
+        outputs = dict(zip(moved, columns[2:2 + len(moved)]))
+        if all(settled(volts, corner.vdd, moved[output]) for output, volts in outputs.items()):
+            break
+        settle *= 2
+    else:
+        raise CharacteriseError(f"{transition.label()} at {corner.name}, slew {slew} ns, load {capacitance} pF: "
+                                f"the outputs have not settled {settle / 2:.3g} ns after the ramp")
+
+    result = {}
+    try:
+        for output, volts in outputs.items():
+            result[output] = delay_and_slew(times, pin_volts, volts, corner.vdd, transition.edge, moved[output])
+    except Unsettled as error:
+        raise CharacteriseError(f"{transition.label()} at {corner.name}, slew {slew} ns, load {capacitance} pF: "
+                                f"{error}") from None
+    split = (START_NS + ramp / 2) * 1e-9
+    rising = tuple(capacitance * 1e-12 for output in moved if moved[output] == "rise")
+    point = Point(result, -integral(times, columns[-2]), -integral(times, columns[-1]), split, times[-1], rising)
+    return point, settle
+
+
+def settle_ns(corner, capacitance):
+    """First window after the ramp, long on purpose: ngspice's steps grow once the outputs are
+    flat, so a long window costs little, and each miss costs a whole run."""
+    return (SETTLE_NS + SETTLE_OHMS * capacitance * 1e-3) * (1.2 / corner.vdd) ** 2
+
+
+def run_table(spice, cell, corner, transition, points):
+    """One ngspice process sweeps a whole table of one transition."""
+    levels = dict(transition.state)
+    levels[transition.pin] = 0 if transition.edge == "rise" else 1
+    spice.load(deck(cell, corner, levels), "table.sp")
+    results = {}
+    for point in sorted(points):
+        results[point] = characterise_point(spice, cell, corner, transition, point,
+                                            settle_ns(corner, LOADS[point[1]]))[0]
+    return results
+
+
+def run_leakage(spice, cell, corner):
+    """Static power of each input state, from every source: the supply and the inputs held high,
+    whose gate leakage the cell also dissipates."""
+    spice.load(deck(cell, corner, {}), "leakage.sp")
+    sources = ["vvdd"] + [source(pin) for pin in cell.inputs]
+    found = {}
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = tuple(zip(cell.inputs, levels))
+        said = spice.command(*[f"alter {source(pin)} dc = {level * corner.vdd:g}" for pin, level in state],
+                             "op", *[f"print i({name})" for name in sources])
+        volts = [corner.vdd] + [level * corner.vdd for level in levels]
+        currents = []
+        for name in sources:
+            values = [line for line in said if re.match(rf"\s*i\({name}\)\s*=", line)]
+            if len(values) != 1:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: no current of {name} for {liberty.when(state)}")
+            try:
+                currents.append(-float(values[0].split("=")[1]))
+            except ValueError:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: cannot read {values[0].strip()!r}") from None
+        found[state] = Leakage(sum(current * level for current, level in zip(currents, volts)), currents[0])
+    return found
+
+
+def greatest(tables, point):
+    """The greatest value at a grid point over several states' tables, with the state that gives it;
+    ties go to the state listed first."""
+    best = None
+    for state, values in tables:
+        if best is None or values[point] > best[1]:
+            best = (state, values[point])
+    return best
+
+
+def screen(candidates, point=SCREEN):
+    """The state slowest at the screening point, for each table kind."""
+    return {kind: greatest(tables, point)[0] for kind, tables in candidates.items()}
+
+
+class Library:
+    """Runs, tables and Liberty of the cells at the corners."""
+
+    def __init__(self, cells, corners, work, workers):
+        self.cells = cells
+        self.corners = corners
+        self.work = Path(work)
+        self.workers = workers
+        self.lock = threading.Lock()
+        self.results = {}
+        self.leakage = {}
+        self.picked = {}
+        self.seconds = []
+        self.runs = 0
+
+    def worker(self):
+        with self.lock:
+            if not hasattr(self.local, "index"):
+                self.local.index = self.free.pop(0)
+        return self.work / f"worker{self.local.index}"
+
+    def table_job(self, cell, corner, transition, points):
+        started = time.monotonic()
+        spice = Spice(self.worker())
+        try:
+            results = run_table(spice, cell, corner, transition, points)
+        finally:
+            spice.close()
+        with self.lock:
+            self.results.setdefault((corner.name, transition), {}).update(results)
+            self.seconds.append(time.monotonic() - started)
+            self.runs += spice.runs
+
+    def leakage_job(self, cell, corner):
+        spice = Spice(self.worker())
+        try:
+            self.leakage[(corner.name, cell.name)] = run_leakage(spice, cell, corner)
+        finally:
+            spice.close()
+
+    def run(self, jobs):
+        self.local = threading.local()
+        self.free = list(range(self.workers))
+        with ThreadPoolExecutor(self.workers) as pool:
+            futures = [pool.submit(*job) for job in jobs]
+            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            for future in futures:
+                future.cancel()
+            for future in done:
+                if future.exception():
+                    raise future.exception()
+
+    def picks(self, cell, corner):
+        """Transitions to run on the whole grid: for each arc without 'when' and each table, the
+        transition of the state slowest at the screening point."""
+        chosen = set()
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                candidates = {}
+                for transition in transitions(cell):
+                    edge = switching(cell, transition).get(output)
+                    if transition.pin != pin or edge is None:
+                        continue
+                    values = self.results[(corner.name, transition)]
+                    for index, kind in enumerate(("delay", "slew")):
+                        candidates.setdefault((edge, kind), []).append(
+                            (transition, {point: values[point].timing[output][index] for point in values}))
+                chosen.update(screen(candidates).values())
+        return sorted(chosen, key=transitions(cell).index)
+
+    def characterise(self):
+        first = []
+        for corner in self.corners:
+            for cell in self.cells:
+                first.append((self.leakage_job, cell, corner))
+                first += [(self.table_job, cell, corner, transition, STATE_POINTS)
+                          for transition in transitions(cell)]
+        self.run(first)
+
+        rest = [point for point in ALL_POINTS if point not in STATE_POINTS]
+        for corner in self.corners:
+            for cell in self.cells:
+                self.picked[(corner.name, cell.name)] = self.picks(cell, corner)
+        second = [(self.table_job, cell, corner, transition, rest)
+                  for corner in self.corners for cell in self.cells
+                  for transition in self.picked[(corner.name, cell.name)]]
+        self.run(second)
+        return len(first) - len(self.corners) * len(self.cells), len(second)
+
+
+def ngspice_version():
+    try:
+        said = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except OSError as error:
+        raise CharacteriseError(f"cannot run ngspice ({error.strerror})") from None
+    match = re.search(r"ngspice-\S+", said)
+    if not match:
+        raise CharacteriseError(f"ngspice -v names no version: {said.strip()[:80]!r}")
+    return match.group(0)
+
+
+def _indices(points):
+    rows = sorted({point[0] for point in points})
+    columns = sorted({point[1] for point in points})
+    return rows, columns
+
+
+def _grid(values, points, scale):
+    rows, columns = _indices(points)
+    return [[values[(row, column)] * scale for column in columns] for row in rows]
+
+
+def sense(edges):
+    """Timing sense of an arc from the output edge that each input edge gives, over its states."""
+    kinds = {"positive_unate" if input_edge == output_edge else "negative_unate" for input_edge, output_edge in edges}
+    return kinds.pop() if len(kinds) == 1 else "non_unate"
+
+
+class Tables:
+    """Values of one corner, keyed for the Liberty writer."""
+
+    def __init__(self, library, corner, cell):
+        self.library = library
+        self.corner = corner
+        self.cell = cell
+        self.all = transitions(cell)
+
+    def values(self, transition):
+        return self.library.results[(self.corner.name, transition)]
+
+    def of(self, pin, state):
+        return [transition for transition in self.all if transition.pin == pin and transition.state == state]
+
+    def timing(self, output, transition, index, points):
+        values = self.values(transition)
+        return {point: values[point].timing[output][index] for point in points}
+
+    def energy(self, transition, points):
+        leakage = self.library.leakage[(self.corner.name, self.cell.name)]
+        before = dict(transition.state, **{transition.pin: 0 if transition.edge == "rise" else 1})
+        after = dict(before, **{transition.pin: 1 - before[transition.pin]})
+        currents = [leakage[tuple((pin, levels[pin]) for pin in self.cell.inputs)].supply_current
+                    for levels in (before, after)]
+        values = self.values(transition)
+        return {point: internal_energy(values[point].supply_charge, self.corner.vdd, *currents,
+                                       values[point].split, values[point].stop, values[point].loads_charged)
+                for point in points}
+
+    def capacitance(self, pin, edge):
+        found = [self.values(transition)[SCREEN].input_charge / self.corner.vdd for transition in self.all
+                 if transition.pin == pin and transition.edge == edge]
+        return abs(sum(found) / len(found))
+
+    def greatest_tables(self, output, pin):
+        """Tables of the arc without 'when': at the points of the 5 by 5 grid the greatest of every
+        state, elsewhere the greatest of the picked ones."""
+        picked = self.library.picked[(self.corner.name, self.cell.name)]
+        tables = {}
+        for edge in ("rise", "fall"):
+            every = [transition for transition in self.all
+                     if transition.pin == pin and switching(self.cell, transition).get(output) == edge]
+            chosen = [transition for transition in every if transition in picked]
+            if not chosen:
+                raise CharacteriseError(f"{self.cell.name} {output} from {pin}: no picked transition gives a {edge}")
+            for index, kind in enumerate(("delay", "slew")):
+                tables[(edge, kind)] = {
+                    point: greatest([(transition, self.timing(output, transition, index, [point]))
+                                     for transition in (every if point in STATE_POINTS else chosen)], point)[1]
+                    for point in ALL_POINTS}
+        return tables
+
+
+def _timing_tables(writer, tables, points):
+    template = "delay_7x7" if len(points) == len(ALL_POINTS) else "delay_5x5"
+    rows, columns = _indices(points)
+    index_1 = [SLEWS[row] for row in rows]
+    index_2 = [LOADS[column] for column in columns]
+    for kind, key in (("cell_rise", ("rise", "delay")), ("rise_transition", ("rise", "slew")),
+                      ("cell_fall", ("fall", "delay")), ("fall_transition", ("fall", "slew"))):
+        writer.table(kind, template, _grid(tables[key], points, 1e9), index_1, index_2)
+
+
+def _energy_tables(writer, tables):
+    rows, columns = _indices(STATE_POINTS)
+    index_1 = [SLEWS[row] for row in rows]
+    index_2 = [LOADS[column] for column in columns]
+    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        writer.table(kind, "energy_5x5", _grid(tables[edge], STATE_POINTS, 1e12), index_1, index_2)
+
+
+def write_cell(writer, tables):
+    cell, corner = tables.cell, tables.corner
+    leakage = tables.library.leakage[(corner.name, cell.name)]
+    writer.open("cell", cell.name)
+    writer.attribute("area", liberty.number(cell.area))
+    writer.attribute("cell_leakage_power", liberty.number(sum(value.power for value in leakage.values())
+                                                          / len(leakage) * 1e12))
+    for state, value in leakage.items():
+        writer.open("leakage_power")
+        writer.attribute("when", liberty.when(state), quoted=True)
+        writer.attribute("value", liberty.number(value.power * 1e12))
+        writer.close()
+
+    for pin in cell.inputs:
+        writer.open("pin", pin)
+        writer.attribute("direction", "input")
+        rise, fall = tables.capacitance(pin, "rise") * 1e12, tables.capacitance(pin, "fall") * 1e12
+        writer.attribute("capacitance", liberty.number((rise + fall) / 2))
+        writer.attribute("rise_capacitance", liberty.number(rise))
+        writer.attribute("fall_capacitance", liberty.number(fall))
+        writer.attribute("max_transition", liberty.number(SLEWS[-1]))
+        writer.close()
+
+    for output in cell.outputs:
+        writer.open("pin", output)
+        writer.attribute("direction", "output")
+        writer.attribute("function", liberty.liberty_function(cell.functions[output], True).strip("()")
+                         if cell.functions[output][0] == "pin" else liberty.liberty_function(cell.functions[output]),
+                         quoted=True)
+        writer.attribute("max_capacitance", liberty.number(LOADS[-1]))
+        for pin in cell.inputs:
+            states, edges, energies = [], [], []
+            for transition in tables.all:
+                if transition.pin == pin and transition.state not in states and \
+                        output in switching(cell, transition):
+                    states.append(transition.state)
+            if not states:
+                continue
+            for state in states:
+                pair = tables.of(pin, state)
+                by_output_edge = {switching(cell, transition)[output]: transition for transition in pair}
+                edges += [(transition.edge, switching(cell, transition)[output]) for transition in pair]
+                timing = {(edge, kind): tables.timing(output, by_output_edge[edge], index, STATE_POINTS)
+                          for edge in ("rise", "fall") for index, kind in enumerate(("delay", "slew"))}
+                writer.open("timing")
+                writer.attribute("related_pin", pin, quoted=True)
+                writer.attribute("timing_sense", sense((transition.edge, switching(cell, transition)[output])
+                                                       for transition in pair))
+                writer.attribute("timing_type", "combinational")
+                writer.attribute("when", liberty.when(state), quoted=True)
+                writer.attribute("sdf_cond", liberty.sdf_condition(state), quoted=True)
+                _timing_tables(writer, timing, STATE_POINTS)
+                writer.close()
+                if all(energy_output(cell, transition) == output for transition in pair):
+                    energies.append((state, {edge: tables.energy(by_output_edge[edge], STATE_POINTS)
+                                             for edge in ("rise", "fall")}))
+
+            writer.open("timing")
+            writer.attribute("related_pin", pin, quoted=True)
+            writer.attribute("timing_sense", sense(edges))
+            writer.attribute("timing_type", "combinational")
+            _timing_tables(writer, tables.greatest_tables(output, pin), ALL_POINTS)
+            writer.close()
+
+            for state, energy in energies:
+                writer.open("internal_power")
+                writer.attribute("related_pin", pin, quoted=True)
+                writer.attribute("when", liberty.when(state), quoted=True)
+                _energy_tables(writer, energy)
+                writer.close()
+            if energies:
+                writer.open("internal_power")
+                writer.attribute("related_pin", pin, quoted=True)
+                _energy_tables(writer, {edge: {point: sum(energy[edge][point] for _, energy in energies) / len(energies)
+                                               for point in STATE_POINTS} for edge in ("rise", "fall")})
+                writer.close()
+        writer.close()
+    writer.close()
+
+
+def write_library(library, corner, version):
+    writer = liberty.Writer()
+    sources = ", ".join(str(cell.netlist) for cell in library.cells)
+    writer.line(f"/* Generated by python3 -m qugdi.characterise (make lib) with {version} from {sources}, "
+                "copied here by make views; do not edit. */")
+    name = f"qugdi_{corner.name}"
+    writer.open("library", name)
+    writer.attribute("delay_model", "table_lookup")
+    writer.attribute("time_unit", "1ns", quoted=True)
+    writer.attribute("voltage_unit", "1V", quoted=True)
+    writer.attribute("current_unit", "1uA", quoted=True)
+    writer.attribute("leakage_power_unit", "1pW", quoted=True)
+    writer.attribute("pulling_resistance_unit", "1kohm", quoted=True)
+    writer.line("capacitive_load_unit (1, pf);")
+    for key, value in THRESHOLDS.items():
+        writer.attribute(key, value)
+    writer.attribute("nom_process", 1)
+    writer.attribute("nom_temperature", liberty.number(corner.temp))
+    writer.attribute("nom_voltage", liberty.number(corner.vdd))
+    writer.open("operating_conditions", corner.name)
+    writer.attribute("process", 1)
+    writer.attribute("temperature", liberty.number(corner.temp))
+    writer.attribute("voltage", liberty.number(corner.vdd))
+    writer.close()
+    writer.attribute("default_operating_conditions", corner.name)
+
+    # the driver of every run: a straight ramp from rail to rail
+    writer.open("lu_table_template", "driver_ramp")
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "normalized_voltage")
+    writer.line(f'index_1 ("{liberty.row(SLEWS)}");')
+    writer.line('index_2 ("0, 1");')
+    writer.close()
+    writer.table("normalized_driver_waveform", "driver_ramp", [[0, ramp_ns(slew)] for slew in SLEWS], SLEWS, (0, 1))
+
+    for name, variables, points in (("delay_7x7", ("input_net_transition", "total_output_net_capacitance"), ALL_POINTS),
+                                    ("delay_5x5", ("input_net_transition", "total_output_net_capacitance"), STATE_POINTS),
+                                    ("energy_5x5", ("input_transition_time", "total_output_net_capacitance"), STATE_POINTS)):
+        rows, columns = _indices(points)
+        writer.open("power_lut_template" if name.startswith("energy") else "lu_table_template", name)
+        writer.attribute("variable_1", variables[0])
+        writer.attribute("variable_2", variables[1])
+        writer.line(f'index_1 ("{liberty.row(SLEWS[row] for row in rows)}");')
+        writer.line(f'index_2 ("{liberty.row(LOADS[column] for column in columns)}");')
+        writer.close()
+
+    for cell in library.cells:
+        write_cell(writer, Tables(library, corner, cell))
+    writer.close()
+    return writer.text()
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m qugdi.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", required=True, help="a corner of the limits file")
+    parser.add_argument("--limits", default="signoff/qugdi.limits.toml")
+    parser.add_argument("--source", default=str(ROOT / "cells"), help="folder of the cells' sources")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef/qugdi.lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--workers", type=int, default=workers())
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    try:
+        corners = read_corners(args.limits, args.corner)
+        for corner in corners:
+            (out / f"qugdi_{corner.name}.lib").unlink(missing_ok=True)
+        cells = [read_cell(name, args.source, args.extracted, args.lef) for name in args.cells]
+        version = ngspice_version()
+        shutil.rmtree(args.work, ignore_errors=True)
+        library = Library(cells, corners, args.work, args.workers)
+        started = time.monotonic()
+        first, second = library.characterise()
+        texts = {corner: write_library(library, corner, version) for corner in corners}
+    except (InputError, CharacteriseError) as error:
+        print(f"qugdi.characterise: {error}", file=sys.stderr)
+        return 1
+
+    out.mkdir(parents=True, exist_ok=True)
+    for corner, text in texts.items():
+        (out / f"qugdi_{corner.name}.lib").write_text(text)
+    minutes = (time.monotonic() - started) / 60
+    seconds = library.seconds
+    print(f"characterised {len(cells)} cell(s) at {len(corners)} corner(s): {len(seconds)} tables "
+          f"({first} of {len(STATE_POINTS)} points, {second} of {len(ALL_POINTS) - len(STATE_POINTS)} more), "
+          f"{library.runs} runs, {sum(seconds) / len(seconds):.1f} s a table on one worker, "
+          f"{minutes:.1f} min on {args.workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+library (qugdi_case) {
+  delay_model : table_lookup;
+  cell (qugdi_case_inv2) {
+    area

@@ -1,0 +1,500 @@
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from qugdi import InputError, characterise, liberty
+from qugdi.characterise import (ALL_POINTS, LOADS, SCREEN, SLEWS, Leakage, Library, Point, Spice,
+                                Transition, Unsettled, delay_and_slew, greatest, internal_energy, ramp_ns,
+                                run_leakage, run_table, screen, switching, transitions)
+from tests.conftest import CELL, ROOT
+
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+LIMITS = ROOT / "signoff" / "qugdi.limits.toml"
+LEF = ROOT / "lef" / "qugdi.lef"
+TYPICAL = "typ_1p20V_25C"
+VDD = 1.2
+
+# input edge, output edge, times (ns), input and output volts at those times, delay and slew (ns)
+EDGES = [
+    ("rise", "fall", [0, 1, 2, 3, 4, 5], [0, 0, VDD, VDD, VDD, VDD], [VDD, VDD, VDD, VDD, 0, 0], 2.0, 0.6),
+    ("fall", "rise", [0, 1, 3, 4, 6, 7], [VDD, VDD, 0, 0, 0, 0], [0, 0, 0, 0, VDD, VDD], 3.0, 1.2),
+    ("rise", "rise", [0, 1, 2, 3, 4, 5], [0, 0, VDD, VDD, VDD, VDD], [0, 0, 0, 0, VDD, VDD], 2.0, 0.6),
+    ("fall", "fall", [0, 1, 3, 4, 6, 7], [VDD, VDD, 0, 0, 0, 0], [VDD, VDD, VDD, VDD, 0, 0], 3.0, 1.2),
+]
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    """A copy of the extracted 28T cell, which make writes with signoff extract."""
+    assert EXTRACTED.exists(), f"{EXTRACTED} is missing; make extract writes it"
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    shutil.copy(EXTRACTED, folder)
+    return folder
+
+
+def typical():
+    return characterise.read_corners(LIMITS, [TYPICAL])[0]
+
+
+def adder(extracted):
+    return characterise.read_cell(CELL, ROOT / "cells", extracted, LEF)
+
+
+@pytest.mark.parametrize("input_edge, output_edge, times, input_volts, output_volts, delay, slew", EDGES,
+                         ids=[f"{case[0]}_to_{case[1]}" for case in EDGES])
+def test_delay_and_slew_of_straight_edges(input_edge, output_edge, times, input_volts, output_volts, delay, slew):
+    found = delay_and_slew(times, input_volts, output_volts, VDD, input_edge, output_edge)
+    assert found == pytest.approx((delay, slew), abs=1e-9)
+
+
+def test_last_crossing_of_a_glitching_output_counts():
+    # the output dips to 0.3 V at 3 ns, past 80 % and 50 % but not 20 %, and falls for good at 5 to 6 ns
+    times = [0, 1, 2, 3, 4, 5, 6, 7]
+    input_volts = [0, 0, VDD, VDD, VDD, VDD, VDD, VDD]
+    output_volts = [VDD, VDD, VDD, 0.3, VDD, VDD, 0, 0]
+    assert delay_and_slew(times, input_volts, output_volts, VDD, "rise", "fall") == pytest.approx((4.0, 0.6))
+
+
+@pytest.mark.parametrize("input_volts, output_volts, output_edge", [
+    ([0, 0, VDD, VDD, VDD, VDD], [VDD, VDD, VDD, VDD, 0.3, 0.3], "fall"),
+    ([0, 0, VDD, VDD, VDD, VDD], [0, 0, 0, 0, 0.9, 0.9], "rise"),
+    ([0, 0, 0.5, 0.5, 0.5, 0.5], [VDD, VDD, VDD, VDD, 0, 0], "fall"),
+    ([0, 0, VDD, VDD, VDD, VDD], [0, 0, 0, 0, VDD, VDD], "fall"),
+], ids=["output_short_of_20", "output_short_of_80", "input_short_of_50", "output_the_other_way"])
+def test_missing_crossing_raises(input_volts, output_volts, output_edge):
+    with pytest.raises(Unsettled):
+        delay_and_slew([0, 1, 2, 3, 4, 5], input_volts, output_volts, VDD, "rise", output_edge)
+
+
+@pytest.mark.parametrize("input_edge, output_edge, times, input_volts, output_volts, delay, slew", EDGES[:2],
+                         ids=[f"{case[0]}_to_{case[1]}" for case in EDGES[:2]])
+def test_slew_thresholds_in_the_wrong_order_raise(monkeypatch, input_edge, output_edge, times, input_volts,
+                                                  output_volts, delay, slew):
+    for edge in ("rise", "fall"):
+        monkeypatch.setitem(characterise.THRESHOLDS, f"slew_lower_threshold_pct_{edge}", 80)
+        monkeypatch.setitem(characterise.THRESHOLDS, f"slew_upper_threshold_pct_{edge}", 20)
+    with pytest.raises(Unsettled, match="wrong order"):
+        delay_and_slew(times, input_volts, output_volts, VDD, input_edge, output_edge)
+
+
+# Liberty's slew_derate_from_library is the factor from a table's slew to the time between the slew
+# thresholds, so a table's slew is that time divided by it
+@pytest.mark.parametrize("derate", [1, 0.5])
+def test_driver_ramp_measures_its_own_slew(monkeypatch, derate):
+    monkeypatch.setitem(characterise.THRESHOLDS, "slew_derate_from_library", derate)
+    assert ramp_ns(0.3) == pytest.approx(0.3 * derate / 0.6)
+    full = ramp_ns(0.3)
+    times = [0, 1, 1 + full, 5]
+    assert delay_and_slew(times, [0, 0, VDD, VDD], [0, 0, VDD, VDD], VDD, "rise", "rise") == \
+        pytest.approx((0, 0.3))
+
+
+def test_greatest_in_both_orders():
+    x = {(0, 0): 2.0, (0, 1): 1.0, (1, 1): 3.0}
+    y = {(0, 0): 1.0, (0, 1): 2.0, (1, 1): 3.0}
+    for tables in ([("X", x), ("Y", y)], [("Y", y), ("X", x)]):
+        assert greatest(tables, (0, 0)) == ("X", 2.0)
+        assert greatest(tables, (0, 1)) == ("Y", 2.0)
+
+    # ties go to the state listed first
+    assert greatest([("X", x), ("Y", y)], (1, 1)) == ("X", 3.0)
+    assert greatest([("Y", y), ("X", x)], (1, 1)) == ("Y", 3.0)
+
+
+def test_screen_picks_the_slowest_at_the_screening_point():
+    other = (0, 0)
+    x = {SCREEN: 2.0, other: 1.0}
+    y = {SCREEN: 1.0, other: 2.0}
+    candidates = {("rise", "delay"): [("X", x), ("Y", y)], ("rise", "slew"): [("Y", y), ("X", x)],
+                  ("fall", "delay"): [("X", y), ("Y", x)], ("fall", "slew"): [("Y", x), ("X", y)]}
+    assert screen(candidates) == {("rise", "delay"): "X", ("rise", "slew"): "X",
+                                  ("fall", "delay"): "Y", ("fall", "slew"): "Y"}
+    assert screen(candidates, other) == {("rise", "delay"): "Y", ("rise", "slew"): "Y",
+                                         ("fall", "delay"): "X", ("fall", "slew"): "X"}
+
+
+def screening_row(code, point):
+    """In the screening row the delay is a transition's number in counting order and the slew 50 less
+    it, in other rows both are 100 less it."""
+    return (code, 50 - code) if point[0] == SCREEN[0] else (100 - code, 100 - code)
+
+
+def synthetic_library(cell, corner, work, delay_and_slew_ns=screening_row):
+    """Results in which each value names the transition that made it: delay and slew from a function
+    of its number, the energy its number in pJ, and each leakage state's power its number in pW."""
+    library = Library([cell], [corner], work, 1)
+    for code, transition in enumerate(transitions(cell), 1):
+        values = {}
+        for point in ALL_POINTS:
+            delay, slew = delay_and_slew_ns(code, point)
+            timing = {output: (delay * 1e-9, slew * 1e-9) for output in switching(cell, transition)}
+            values[point] = Point(timing, code * 1e-12 / corner.vdd, 0.0, 1e-9, 2e-9, ())
+        library.results[(corner.name, transition)] = values
+    states = itertools.product((0, 1), repeat=len(cell.inputs))
+    library.leakage[(corner.name, cell.name)] = {tuple(zip(cell.inputs, levels)): Leakage(code * 1e-12, 0.0)
+                                                 for code, levels in enumerate(states, 1)}
+    library.picked[(corner.name, cell.name)] = library.picks(cell, corner)
+    return library
+
+
+def states_where(condition, pins):
+    """Every state of the pins, as (pin, level) pairs, at which a Liberty condition holds."""
+    tree = liberty.parse_function(condition)
+    return [tuple(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))
+            if liberty.evaluate(tree, dict(zip(pins, levels)))]
+
+
+def sdf_state(condition):
+    return tuple((pin, int(level)) for pin, level in re.findall(r"(\w+) == 1'b([01])", condition))
+
+
+def stub_adder(folder):
+    """The 28T cell read with an extracted netlist that holds no devices, for the Liberty writer alone."""
+    extracted = folder / "extracted"
+    extracted.mkdir()
+    (extracted / f"{CELL}.spice").write_text(f".subckt {CELL} A B CI CO S VDD VSS\n.ends {CELL}\n")
+    return adder(extracted)
+
+
+def screened(group, kind, library):
+    """Value of a table at the screening point."""
+    slews, loads, rows = liberty.table(group.one(kind), library)
+    return rows[slews.index(SLEWS[SCREEN[0]])][loads.index(LOADS[SCREEN[1]])]
+
+
+def test_when_of_each_state_is_the_simulated_vector(tmp_path):
+    assert liberty.when((("B", 0), ("CI", 1))) == "!B&CI"
+    assert liberty.when((("A", 1), ("CI", 0))) == "A&!CI"
+
+    cell, corner = stub_adder(tmp_path), typical()
+    every = transitions(cell)
+    library = synthetic_library(cell, corner, tmp_path / "work")
+    (tmp_path / "qugdi.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
+    read = liberty.read(tmp_path / "qugdi.lib")
+    group = read.one("cell", CELL)
+
+    # leakage of each state
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    assert len(group.find("leakage_power")) == len(states)
+    for leakage in group.find("leakage_power"):
+        levels = states[round(float(leakage.attributes["value"])) - 1]
+        assert states_where(leakage.attributes["when"], cell.inputs) == [tuple(zip(cell.inputs, levels))]
+
+    counted = []
+    for output in cell.outputs:
+        pin = group.one("pin", output)
+        written = set()
+        for timing in pin.find("timing"):
+            related = timing.attributes["related_pin"]
+            if "when" not in timing.attributes:
+                continue
+            side = [name for name in cell.inputs if name != related]
+            by_edge = {}
+            for edge in ("rise", "fall"):
+                transition = every[round(screened(timing, f"cell_{edge}", read)) - 1]
+                assert screened(timing, f"{edge}_transition", read) == pytest.approx(
+                    50 - every.index(transition) - 1)
+                assert transition.pin == related and switching(cell, transition)[output] == edge
+                by_edge[edge] = transition
+            state = by_edge["rise"].state
+            assert by_edge["fall"].state == state
+            assert states_where(timing.attributes["when"], side) == [state]
+            assert sdf_state(timing.attributes["sdf_cond"]) == state
+            written.add((related, state))
+        assert written == {(transition.pin, transition.state) for transition in every
+                           if output in switching(cell, transition)}
+
+        # energy of each state
+        for power in pin.find("internal_power"):
+            if "when" not in power.attributes:
+                continue
+            related = power.attributes["related_pin"]
+            side = [name for name in cell.inputs if name != related]
+            for edge in ("rise", "fall"):
+                transition = every[round(screened(power, f"{edge}_power", read)) - 1]
+                assert transition.pin == related and switching(cell, transition)[output] == edge
+                assert states_where(power.attributes["when"], side) == [transition.state]
+                counted.append(transition)
+
+    # a power tool adds the internal_power of every output that moves, so each energy is written once
+    assert sorted(counted, key=every.index) == every
+
+
+def test_arc_without_when_takes_the_greatest_picked_state(tmp_path):
+    cell, corner = stub_adder(tmp_path), typical()
+    every = transitions(cell)
+    library = synthetic_library(cell, corner, tmp_path / "work")
+
+    # the delay pick is the last state listed and the slew pick the first, for each arc and edge;
+    # elsewhere both would pick the first
+    expected = set()
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            for edge in ("rise", "fall"):
+                arc = [transition for transition in every
+                       if transition.pin == pin and switching(cell, transition).get(output) == edge]
+                expected |= {arc[0], arc[-1]}
+    assert set(library.picked[(corner.name, cell.name)]) == expected
+
+    # the last state listed has the greatest delay in the screening row, the first elsewhere
+    (tmp_path / "qugdi.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
+    read = liberty.read(tmp_path / "qugdi.lib")
+    for output in cell.outputs:
+        pin_group = read.one("cell", CELL).one("pin", output)
+        for timing in pin_group.find("timing"):
+            if "when" in timing.attributes:
+                continue
+            pin = timing.attributes["related_pin"]
+            for edge in ("rise", "fall"):
+                codes = [every.index(transition) + 1 for transition in every
+                         if transition.pin == pin and switching(cell, transition).get(output) == edge]
+                slews, loads, delays = liberty.table(timing.one(f"cell_{edge}"), read)
+                slew_rows = liberty.table(timing.one(f"{edge}_transition"), read)[2]
+                assert (len(slews), len(loads)) == (7, 7)
+                for row in range(7):
+                    if row == SCREEN[0]:
+                        assert delays[row] == [max(codes)] * 7, (output, pin, edge, row)
+                        assert slew_rows[row] == [50 - min(codes)] * 7, (output, pin, edge, row)
+                    else:
+                        assert delays[row] == [100 - min(codes)] * 7, (output, pin, edge, row)
+                        assert slew_rows[row] == [100 - min(codes)] * 7, (output, pin, edge, row)
+
+
+def test_arc_without_when_bounds_every_state_at_the_state_points(tmp_path):
+    cell, corner = stub_adder(tmp_path), typical()
+    every = transitions(cell)
+    fastest = (0, 0)
+
+    # A rising with B and CI low is no arc's pick at the screening point, but the slowest at the fastest point
+    slow = Transition(CELL, "A", (("B", 0), ("CI", 0)), "rise")
+    code = every.index(slow) + 1
+    library = synthetic_library(cell, corner, tmp_path / "work", lambda number, point:
+                                (500, 500) if (number, point) == (code, fastest) else (number, number))
+    assert slow not in library.picked[(corner.name, cell.name)]
+
+    (tmp_path / "qugdi.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
+    read = liberty.read(tmp_path / "qugdi.lib")
+    timing = [group for group in read.one("cell", CELL).one("pin", "S").find("timing")
+              if group.attributes["related_pin"] == "A" and "when" not in group.attributes]
+    assert len(timing) == 1
+    for kind in ("cell_rise", "rise_transition"):
+        slews, loads, rows = liberty.table(timing[0].one(kind), read)
+        assert rows[slews.index(SLEWS[fastest[0]])][loads.index(LOADS[fastest[1]])] == 500, kind
+
+
+def run_main(folder, extracted):
+    return characterise.main([CELL, "--corner", TYPICAL, "--limits", str(LIMITS), "--extracted", str(extracted),
+                              "--lef", str(LEF), "--out", str(folder / "lib"), "--work", str(folder / "work"),
+                              "--workers", "2"])
+
+
+def fails_cleanly(tmp_path, extracted, capsys, reason):
+    out = tmp_path / "lib"
+    out.mkdir()
+    stale = out / f"qugdi_{TYPICAL}.lib"
+    stale.write_text("library (stale) {\n}\n")
+    assert run_main(tmp_path, extracted) == 1
+    message = capsys.readouterr().err
+    assert message.startswith("qugdi.characterise: "), message
+    assert reason in message, message
+    assert not stale.exists()
+    assert not list(out.glob("*.lib"))
+    return message
+
+
+# case file in tests/cases (None leaves the netlist out), what the message must say
+NETLISTS = [
+    (None, f"{CELL}.spice: cannot read the extracted netlist"),
+    ("characterise_no_subckt.spice", f"{CELL}.spice: no .subckt {CELL}"),
+    ("characterise_ports_swapped.spice", f"{CELL}.spice:2: ports B A CI CO S VDD VSS differ"),
+    ("characterise_no_ends.spice", f"{CELL}.spice: .subckt {CELL} has no .ends"),
+]
+
+
+@pytest.mark.parametrize("case, reason", NETLISTS, ids=[case or "missing" for case, _ in NETLISTS])
+def test_unusable_netlist_writes_no_liberty(tmp_path, capsys, case, reason):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    if case:
+        shutil.copy(CASES / case, folder / f"{CELL}.spice")
+    fails_cleanly(tmp_path, folder, capsys, reason)
+    assert not (tmp_path / "work").exists()
+
+
+def test_ngspice_error_writes_no_liberty(tmp_path, capsys, extracted):
+    netlist = extracted / f"{CELL}.spice"
+    text = netlist.read_text()
+    assert text.count("\n.ends") == 1
+    netlist.write_text(text.replace("\n.ends", "\nX99 VDD A p4 VDD nokit_pmos w=1.16u l=0.13u\n.ends"))
+    message = fails_cleanly(tmp_path, extracted, capsys, "ngspice: Error: unknown subckt")
+    assert "nokit_pmos" in message, message
+
+
+@pytest.mark.parametrize("variable", ["PDK_ROOT", "PATH"])
+def test_missing_kit_or_ngspice_writes_no_liberty(tmp_path, capsys, monkeypatch, extracted, variable):
+    if variable == "PATH":
+        monkeypatch.setenv("PATH", str(tmp_path))
+        reason = "cannot run ngspice"
+    else:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+        reason = "PDK_ROOT is not set"
+    fails_cleanly(tmp_path, extracted, capsys, reason)
+
+
+def test_internal_energy_by_hand():
+    # 0.3 pC at 1.2 V, less 1 uA for 1 ns and 3 uA for 3 ns, less 0.1 pF at 1.2 V squared
+    found = internal_energy(0.3e-12, 1.2, 1e-6, 3e-6, 1e-9, 4e-9, (0.1e-12,))
+    assert found == pytest.approx(0.36e-12 - 12e-15 - 0.144e-12, rel=1e-9, abs=0)
+    assert internal_energy(0.3e-12, 1.2, 0, 0, 1e-9, 4e-9, ()) == pytest.approx(0.36e-12, rel=1e-9, abs=0)
+
+
+def test_supply_energy_into_a_large_load(tmp_path, extracted):
+    cell, corner = adder(extracted), typical()
+    point = (SCREEN[0], len(LOADS) - 1)
+    load = LOADS[-1] * 1e-12
+    spice = Spice(tmp_path / "worker0")
+    try:
+        leakage = run_leakage(spice, cell, corner)
+        found = {edge: run_table(spice, cell, corner, Transition(CELL, "A", (("B", 0), ("CI", 0)), edge),
+                                 [point])[point] for edge in ("rise", "fall")}
+    finally:
+        spice.close()
+    cv2 = load * corner.vdd ** 2
+
+    # A with B and CI low moves S alone, rising with A; its 80 fF takes C V^2 from the supply
+    rise = found["rise"]
+    assert rise.loads_charged == pytest.approx((load,), rel=1e-9, abs=0)
+    assert cv2 <= corner.vdd * rise.supply_charge <= 1.1 * cv2, corner.vdd * rise.supply_charge / cv2
+    before = leakage[(("A", 0), ("B", 0), ("CI", 0))].supply_current
+    after = leakage[(("A", 1), ("B", 0), ("CI", 0))].supply_current
+    internal = internal_energy(rise.supply_charge, corner.vdd, before, after, rise.split, rise.stop,
+                               rise.loads_charged)
+    assert 0 < internal < 0.1 * cv2, internal / cv2
+
+    # a falling S discharges its load into VSS; the supply still charges SN and feeds the output
+    # stage while both its devices conduct, 0.2 C V^2 at this point
+    fall = found["fall"]
+    assert fall.loads_charged == ()
+    assert 0 < corner.vdd * fall.supply_charge < 0.5 * cv2, corner.vdd * fall.supply_charge / cv2
+
+
+def admittance_charge(folder, netlist, corner, pin, side, steps=60, frequency=1e6):
+    """Charge into an input over its swing, the integral of Im(Y) / (2 pi f) of an AC analysis at
+    DC bias points across the swing, the side inputs held and 10 fF on each output."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
+    shutil.copy(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    lines = ["input admittance", f".lib cornerMOSlv.lib {characterise.MODELS[corner.process]}",
+             f".include {netlist}", f".temp {corner.temp:g}", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+             "cco co 0 10f", "cs s 0 10f", f"xcell a b ci co s vdd vss {CELL}"]
+    for name in ("A", "B", "CI"):
+        level = "0 ac 1" if name == pin else f"{side[name] * corner.vdd:g}"
+        lines.append(f"vin{name.lower()} {name.lower()} 0 dc {level}")
+    lines.append(".control")
+    for step in range(steps + 1):
+        lines += [f"alter vin{pin.lower()} dc = {corner.vdd * step / steps:.6g}",
+                  f"ac lin 1 {frequency:g} {frequency:g}", f"print imag(i(vin{pin.lower()}))"]
+    lines += [".endc", ".end"]
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    values = [float(value) for value in
+              re.findall(rf"^imag\(i\(vin{pin.lower()}\)\)\s*=\s*(\S+)", run.stdout, re.M)]
+    assert len(values) == steps + 1, run.stdout[-2000:]
+
+    # the source's current is negative when it drives the pin
+    capacitances = [-value / (2 * math.pi * frequency) for value in values]
+    return sum((capacitances[step] + capacitances[step - 1]) / 2 for step in range(1, steps + 1)) \
+        * corner.vdd / steps
+
+
+def test_input_charge_against_admittance(tmp_path, extracted):
+    cell, corner = adder(extracted), typical()
+    side = {"B": 0, "CI": 1}
+    spice = Spice(tmp_path / "worker0")
+    try:
+        found = {edge: run_table(spice, cell, corner, Transition(CELL, "A", tuple(side.items()), edge),
+                                 [SCREEN])[SCREEN].input_charge for edge in ("rise", "fall")}
+    finally:
+        spice.close()
+    folder = tmp_path / "admittance"
+    folder.mkdir()
+    charge = admittance_charge(folder, extracted / f"{CELL}.spice", corner, "A", side)
+
+    # about 12 fF each way, within 5 % of each other
+    assert 5e-15 < charge / corner.vdd < 30e-15, charge / corner.vdd
+    assert found["rise"] / corner.vdd == pytest.approx(charge / corner.vdd, rel=0.1, abs=0)
+    assert -found["fall"] / corner.vdd == pytest.approx(charge / corner.vdd, rel=0.1, abs=0)
+
+
+# case file in tests/cases, the line the message must name, a word of the reason
+LIBERTY_ERRORS = [
+    ("characterise_liberty_character.lib", 23, "cannot read '@"),
+    ("characterise_liberty_unclosed.lib", 8, "ends inside a group"),
+    ("characterise_liberty_value_missing.lib", 4, "';' where word or string belongs"),
+    ("characterise_liberty_not_library.lib", 2, "not library"),
+    ("characterise_liberty_after_end.lib", 4, "after the library's end"),
+    ("characterise_liberty_ends_in_arguments.lib", 3, "ends inside a group"),
+    ("characterise_liberty_ends_after_name.lib", 4, "ends inside a group"),
+]
+
+
+@pytest.mark.parametrize("case, line, reason", LIBERTY_ERRORS)
+def test_garbled_liberty_names_its_line(case, line, reason):
+    with pytest.raises(InputError) as error:
+        liberty.read(CASES / case)
+    assert f"{CASES / case}:{line}: " in str(error.value)
+    assert reason in str(error.value)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(InputError, match="cannot read the Liberty"):
+        liberty.read(tmp_path / "qugdi_nothing.lib")
+
+
+@pytest.mark.parametrize("expression", ["", "A &", "& A", "(A & B", "A & B)", "A B", "A $ B", "()", "!",
+                                        "A & | B", "A ! B"])
+def test_garbled_function_fails(expression):
+    with pytest.raises(InputError):
+        liberty.parse_function(expression)
+
+
+@pytest.mark.parametrize("expression, text", [
+    ("A & B ^ C", "((A&B)^C)"),
+    ("A ^ B & C", "(A^(B&C))"),
+    ("A | B ^ C", "(A|(B^C))"),
+    ("A ^ B | C", "((A^B)|C)"),
+    ("A ^ B ^ CI", "((A^B)^CI)"),
+    ("!A & B", "(!A&B)"),
+    ("~(A | B) & C", "(!(A|B)&C)"),
+    ("(A & B) | (CI & (A | B))", "((A&B)|(CI&(A|B)))"),
+])
+def test_liberty_function_keeps_verilog_precedence(expression, text):
+    assert liberty.liberty_function(liberty.parse_function(expression)) == text
+
+
+# outputs for A B C (or A B CI) = 000, 001, 010, ... 111
+@pytest.mark.parametrize("expression, table", [
+    ("A & B ^ C", (0, 1, 0, 1, 0, 1, 1, 0)),
+    ("A | B & C", (0, 0, 0, 1, 1, 1, 1, 1)),
+    ("A ^ B | C", (0, 1, 1, 1, 1, 1, 0, 1)),
+    ("!A & B | ~C", (1, 0, 1, 1, 1, 0, 1, 0)),
+    ("A ^ B ^ CI", (0, 1, 1, 0, 1, 0, 0, 1)),
+    ("(A & B) | (CI & (A | B))", (0, 0, 0, 1, 0, 1, 1, 1)),
+])
+def test_evaluate_against_truth_table(expression, table):
+    tree = liberty.parse_function(expression)
+    pins = ("A", "B", "CI") if "CI" in expression else ("A", "B", "C")
+    found = tuple(liberty.evaluate(tree, dict(zip(pins, levels))) for levels in itertools.product((0, 1), repeat=3))
+    assert found == table
