@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := qugdi_fa_cmos28_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C typ_0p80V_25C
+TYPICAL := typ_1p20V_25C
 
 VENV := build/venv
 RUN := $(VENV)/bin/python
@@ -8,11 +10,14 @@ READY := $(VENV)/ready
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-SOURCES := $(wildcard qugdi/*.py) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
+LIBS := $(CORNERS:%=build/lib/qugdi_%.lib)
+DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
+LAYOUT := $(foreach module,__init__ rules layers netlist plan template devices placer router cell,qugdi/$(module).py)
+SOURCES := $(LAYOUT) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
 
-.PHONY: all machine gds cells verilog extract views check test signoff pass-levels carry-balance clean
+.PHONY: all machine gds cells verilog extract lib datasheet-sources datasheets views check test signoff pass-levels carry-balance clean
 
-all: machine cells verilog extract
+all: machine cells verilog extract lib datasheet-sources
 
 # what the machine must have, named before anything runs
 machine:
@@ -39,17 +44,35 @@ build/lef/qugdi.lef: $(GDS) qugdi/lef.py
 
 verilog: build/verilog/qugdi.v
 
-build/verilog/qugdi.v: qugdi/__init__.py qugdi/verilog.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
-	$(RUN) -m qugdi.verilog $(CELLS) --out $@
+build/verilog/qugdi.v: build/lib/qugdi_$(TYPICAL).lib qugdi/__init__.py qugdi/verilog.py qugdi/liberty.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
+	$(RUN) -m qugdi.verilog $(CELLS) --liberty $< --out $@
 
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds signoff/qugdi.toml | machine
 	$(SIGNOFF) extract signoff/qugdi.toml $*
 
+# Liberty at every corner, one ngspice process a table, one worker a core
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) build/lef/qugdi.lef signoff/qugdi.limits.toml qugdi/__init__.py qugdi/characterise.py qugdi/liberty.py qugdi/verilog.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
+	@$(call TIMED,$(RUN) -m qugdi.characterise $(CELLS) $(CORNERS:%=--corner %) --out build/lib,lib)
+
+# datasheets from the Liberty of every corner, committed by make datasheets
+datasheet-sources: $(DATASHEETS)
+
+$(DATASHEETS) &: $(LIBS) build/lef/qugdi.lef qugdi/datasheet.py qugdi/liberty.py qugdi/characterise.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(READY)
+	$(RUN) -m qugdi.datasheet $(CELLS) $(CORNERS:%=--corner %) --lib build/lib --out build/datasheets
+
+datasheets: datasheet-sources
+	mkdir -p doc/datasheets
+	cp build/datasheets/* doc/datasheets/
+
 # committed views, copied from the build
-views: cells verilog
+views: cells verilog lib
 	cp build/lef/qugdi.lef build/lef/qugdi_site.lef lef/
+	mkdir -p lib
+	cp $(LIBS) lib/
 	cp build/verilog/qugdi.v verilog/
 
 check: machine test signoff
@@ -61,7 +84,7 @@ TIMED = start=$$(date +%s); $(1); status=$$?; \
 test: all
 	@$(call TIMED,$(RUN) -m pytest -q tests,pytest)
 
-signoff: cells verilog
+signoff: cells verilog lib
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi.toml,signoff)
 
 # one ngspice run on one thread in its own folder, with the kit's .spiceinit

@@ -86,8 +86,10 @@ First review
      - Characterisation at five corners did not fit the CI time.
      - high
      - Three corners in CI, side states screened at one point, one ngspice process a table.
-       Row ``plan:view:liberty``.
-     - not built yet
+       The other corners are rows ``plan:corner:slow_0p72V_125C`` and
+       ``plan:corner:fast_1p32V_m40C``.
+     - ``make lib`` prints the tables, runs and minutes of each characterisation, and
+       ``.ci/run`` the minutes of each stage. Results under finding 12.
    * - 10
      - The toggle bench at every corner did not fit the CI time.
      - high
@@ -137,8 +139,10 @@ Second review
      - Liberty holding only the slowest side state makes hold checks optimistic.
      - high
      - Each side state becomes an arc with its own 'when', and the default arc takes the
-       greatest value at each grid point. Row ``plan:view:liberty``.
-     - not built yet
+       greatest value at each grid point.
+     - Sign-off arcs, which checks that a delay is that of the slowest side state its 'when'
+       allows, at all three corners. ``tests/test_characterise.py`` holds the pick of the
+       greatest state with unequal values in both orders and the 'when' of each state.
    * - 5
      - The toggle bench in one propagate state measures one of two different carry paths of
        the GDI adder.
@@ -169,9 +173,12 @@ Third review
    * - 12
      - Per-state Liberty tables on a 7 by 7 grid broke the characterisation time.
      - high
-     - Per-state tables on a 5 by 5 grid, the arc without 'when' on 7 by 7. Row
-       ``plan:view:liberty``.
-     - not built yet
+     - Per-state tables on a 5 by 5 grid, the arc without 'when' on 7 by 7 from the states
+       slowest at one screening point, one run for the S and CO tables of a transition.
+     - ``make lib`` prints its run count and minutes. For qugdi_fa_cmos28_1 at three corners it
+       ran 116 tables and 2,856 runs (72 tables of 25 points, 44 of the 24 further points) in
+       4.3 minutes on 2 cores, held to them with ``taskset``, against a share of 15 minutes.
+       The other adders are not built, so the whole library's time is not measured.
    * - 13
      - One router patch could not fail both drc and lvs.
      - medium
@@ -190,7 +197,9 @@ Third review
      - medium
      - Liberty per configuration and corner, a sampler for each configuration. Rows
        ``plan:view:liberty_1v2``, ``plan:config:qugdi_1v2`` and ``plan:block:sampler_1v2``.
-     - not built yet
+     - For the first configuration, ``lib/qugdi_CORNER.lib`` holds only the cells of
+       ``signoff/qugdi.toml`` and has its own [[rebuilt]] pair. The second configuration and
+       the samplers are not built yet.
    * - 15
      - The carry-first target and its balance rested on one propagate state at 1.2 V.
      - medium
