@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import os
 import re
 import shutil
@@ -140,7 +141,8 @@ def read_corners(path, names):
     return chosen
 
 
-def read_area(lef, name):
+def read_size(lef, name):
+    """Width and height of a cell, as its LEF MACRO's SIZE writes them."""
     try:
         text = Path(lef).read_text()
     except OSError as error:
@@ -149,7 +151,7 @@ def read_area(lef, name):
     size = match and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", match.group(1), re.M)
     if not size:
         raise InputError(f"{lef}: no MACRO {name} with a SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+    return size.group(1), size.group(2)
 
 
 def check_extracted(path, cell):
@@ -178,7 +180,8 @@ def read_cell(name, source, extracted, lef):
         if subcircuit.directions[port] == "B" and port not in SUPPLIES:
             raise InputError(f"{subcircuit.path}: {port} is neither a signal nor one of {', '.join(SUPPLIES)}")
     functions = {output: liberty.parse_function(table[output]) for output in outputs}
-    cell = Cell(name, subcircuit.ports, inputs, outputs, functions, read_area(lef, name),
+    area = round(math.prod(float(side) for side in read_size(lef, name)), 6)
+    cell = Cell(name, subcircuit.ports, inputs, outputs, functions, area,
                 Path(extracted) / f"{name}.spice")
     check_extracted(cell.netlist, cell)
     return cell

@@ -1,7 +1,6 @@
 import argparse
 import io
 import math
-import re
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ import matplotlib
 from matplotlib.figure import Figure
 
 from qugdi import InputError, liberty, netlist
-from qugdi.characterise import LOADS, REFERENCE, SLEWS
+from qugdi.characterise import LOADS, REFERENCE, SLEWS, read_size
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m qugdi.datasheet (make datasheet-sources)"
@@ -91,11 +90,7 @@ def number(group, key, path):
 
 def at_reference(group, library, path):
     """Entry of a table at the reference slew and load."""
-    index_1, index_2, rows = liberty.table(group, library, path)
-    slew, load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
-    if slew not in index_1 or load not in index_2:
-        raise InputError(f"{path}:{group.line}: {group.kind} has no entry at {slew} ns and {load} pF")
-    return finite(rows[index_1.index(slew)][index_2.index(load)], group, path)
+    return finite(liberty.entry(group, library, SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]], path), group, path)
 
 
 def finite(value, group, path):
@@ -180,18 +175,6 @@ def curves(corner, cell, source, output):
             raise InputError(f"{corner.path}:{group.line}: {kind} has no row at {slew} ns")
         found[kind] = (index_2, [finite(value, group, corner.path) for value in rows[index_1.index(slew)]])
     return found
-
-
-def read_size(lef, name):
-    try:
-        text = Path(lef).read_text()
-    except OSError as error:
-        raise InputError(f"{lef}: cannot read the LEF ({error.strerror})") from None
-    match = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.M | re.S)
-    size = match and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", match.group(1), re.M)
-    if not size:
-        raise InputError(f"{lef}: no MACRO {name} with a SIZE")
-    return size.group(1), size.group(2)
 
 
 def description(path):

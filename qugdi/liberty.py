@@ -262,3 +262,11 @@ def table(group, library, path=""):
     if len(rows) != len(indices[0]) or any(len(values) != len(indices[1]) for values in rows):
         raise InputError(f"{path}:{group.line}: {group.kind} values are not {len(indices[0])} by {len(indices[1])}")
     return indices[0], indices[1], rows
+
+
+def entry(group, library, slew, load, path=""):
+    """A table's value at one input slew and load, both of which must be on its grid."""
+    index_1, index_2, rows = table(group, library, path)
+    if slew not in index_1 or load not in index_2:
+        raise InputError(f"{path}:{group.line}: {group.kind} has no entry at {slew} ns and {load} pF")
+    return rows[index_1.index(slew)][index_2.index(load)]

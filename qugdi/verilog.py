@@ -144,13 +144,8 @@ def delays(library, name, inputs, outputs, path):
                 raise InputError(f"{path}:{arcs[1].line}: {name} {output} has two arcs from {related} without 'when'")
             values = []
             for kind in ("cell_rise", "cell_fall"):
-                table = arcs[0].one(kind, path=path)
-                index_1, index_2, rows = liberty.table(table, library, path)
-                for axis, index, grid in ((index_1, REFERENCE[0], SLEWS), (index_2, REFERENCE[1], LOADS)):
-                    if grid[index] not in axis:
-                        raise InputError(f"{path}:{table.line}: {kind} of {name} {related} to {output} "
-                                         f"has no entry at {grid[index]}")
-                values.append(rows[index_1.index(SLEWS[REFERENCE[0]])][index_2.index(LOADS[REFERENCE[1]])])
+                values.append(liberty.entry(arcs[0].one(kind, path=path), library, SLEWS[REFERENCE[0]],
+                                            LOADS[REFERENCE[1]], path))
             found.append((related, output, values))
     return found
 

@@ -46,7 +46,7 @@ def test_two_arcs_without_when_stop_the_model(case, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ('index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08")', 'index_2 ("0.0005, 0.002, 0.005, 0.011, 0.02, 0.04, 0.08")',
-     "has no entry at 0.01"),
+     "has no entry at 0.08 ns and 0.01 pF"),
     ("cell (qugdi_case_inv2)", "cell (qugdi_case_other)", "has 0 cell (qugdi_case_inv2)"),
     ('"0, 0, 0, 0.055, 0, 0, 0"', '"0, 0, 0, 0.0x55, 0, 0, 0"', "garbled numbers"),
     ('"0, 0, 0, 0.055, 0, 0, 0"', '"0, 0, 0, 0.055, 0, 0"', "values are not 7 by 7"),
