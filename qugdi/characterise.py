@@ -161,13 +161,14 @@ def check_extracted(path, cell):
     except OSError as error:
         raise InputError(f"{path}: cannot read the extracted netlist ({error.strerror}); "
                          "make extract writes it with signoff extract") from None
-    for number, line in enumerate(text.splitlines(), 1):
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
             if tuple(words[2:]) != cell.ports:
                 raise InputError(f"{path}:{number}: ports {' '.join(words[2:])} differ from the schematic's "
                                  f"{' '.join(cell.ports)}")
-            if not re.search(rf"^\.ends\b", text, re.M | re.I):
+            if not any(later.lower().split()[:1] == [".ends"] for later in lines[number:]):
                 raise InputError(f"{path}: .subckt {cell.name} has no .ends")
             return
     raise InputError(f"{path}: no .subckt {cell.name}")

@@ -315,6 +315,7 @@ NETLISTS = [
     ("characterise_no_subckt.spice", f"{CELL}.spice: no .subckt {CELL}"),
     ("characterise_ports_swapped.spice", f"{CELL}.spice:2: ports B A CI CO S VDD VSS differ"),
     ("characterise_no_ends.spice", f"{CELL}.spice: .subckt {CELL} has no .ends"),
+    ("characterise_ends_of_another.spice", f"{CELL}.spice: .subckt {CELL} has no .ends"),
 ]
 
 
