@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := qugdi_fa_cmos28_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1
+FASTEST := qugdi_fa_cmos28_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C typ_0p80V_25C
 TYPICAL := typ_1p20V_25C
 
@@ -10,12 +12,13 @@ READY := $(VENV)/ready
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/qugdi_%.lib)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 LAYOUT := $(foreach module,__init__ rules layers netlist plan template devices placer router cell,qugdi/$(module).py)
 SOURCES := $(LAYOUT) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
 
-.PHONY: all machine gds cells verilog extract lib datasheet-sources datasheets views check test signoff pass-levels carry-balance clean
+.PHONY: all machine gds cells verilog extract lib datasheet-sources datasheets views check test signoff toggle lowvdd study pass-levels carry-balance clean
 
 all: machine cells verilog extract lib datasheet-sources
 
@@ -47,10 +50,14 @@ verilog: build/verilog/qugdi.v
 build/verilog/qugdi.v: build/lib/qugdi_$(TYPICAL).lib qugdi/__init__.py qugdi/verilog.py qugdi/liberty.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
 	$(RUN) -m qugdi.verilog $(CELLS) --liberty $< --out $@
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds signoff/qugdi.toml | machine
 	$(SIGNOFF) extract signoff/qugdi.toml $*
+
+# the kit's cells of the toggle chains, extracted from the kit's own layout
+build/extracted/sg13g2_%.spice: | machine
+	$(SIGNOFF) extract signoff/qugdi.toml sg13g2_$*
 
 # Liberty at every corner, one ngspice process a table, one worker a core
 lib: $(LIBS)
@@ -84,8 +91,20 @@ TIMED = start=$$(date +%s); $(1); status=$$?; \
 test: all
 	@$(call TIMED,$(RUN) -m pytest -q tests,pytest)
 
-signoff: cells verilog lib
+signoff: cells verilog lib | $(READY)
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi.toml,signoff)
+
+# the toggle bench outside sign-off: the fastest cell's chain beside the kit chain
+toggle: $(EXTRACTED) $(KIT_EXTRACTED) | $(READY)
+	@$(call TIMED,$(RUN) -m qugdi.toggle table $(FASTEST) --vdd 1.2 --vdd 0.8,toggle)
+
+lowvdd: $(EXTRACTED) $(KIT_EXTRACTED) | $(READY)
+	@$(call TIMED,$(RUN) -m qugdi.toggle table $(FASTEST) --vdd 1.2 --vdd 0.8 --vdd 0.6,lowvdd)
+
+# the study configuration run whole, then the kit chain's figures kept by corner
+study: cells verilog lib | $(READY)
+	@$(call TIMED,$(SIGNOFF) run signoff/qugdi_study.toml,study)
+	$(RUN) -m qugdi.toggle record build/signoff/qugdi_study --out benches/kit_chain.toml
 
 # one ngspice run on one thread in its own folder, with the kit's .spiceinit
 SPICE_RUN = cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/ && \

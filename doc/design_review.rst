@@ -71,9 +71,14 @@ First review
      - The toggle bisection had no result at its bounds and judged cycles before the ripple
        latency.
      - medium
-     - Latency first, both bounds simulated first, cycles judged after latency plus a period.
-       Row ``plan:bench:toggle``.
-     - not built yet
+     - L first, both bounds simulated first (0 when the low bound fails, the bound and a
+       clipped flag when the top bound passes), at most 8 bisection steps, and only the cycles
+       that start after L plus one period are judged.
+     - ``tests/test_toggle.py``: the bisection on pass tests whose threshold lies below the low
+       bound, inside and above the top bound, and on ones that flip, with the result, the run
+       count and the flag; the cycle judge on waveforms just within and just past 10 % of each
+       rail, with a failing cycle just before and at L plus one period; a missing or truncated
+       waveform fails.
    * - 8
      - The contacted gate pitch is 0.51 um, so branches on the 0.48 um grid drift off the
        contacts.
@@ -93,9 +98,11 @@ First review
    * - 10
      - The toggle bench at every corner did not fit the CI time.
      - high
-     - Toggle rows at typ 1.2 V and typ 0.8 V only, at most 8 bisection steps. Row
-       ``plan:bench:toggle``.
-     - not built yet
+     - Toggle rows at typ 1.2 V and typ 0.8 V only, at most 8 bisection steps, each window L
+       plus four periods.
+     - The rows of ``signoff/qugdi.limits.toml`` name those two corners with the reason. Each
+       bench run prints its runs and minutes, and ``.ci/run`` prints them with each stage's
+       minutes. See finding 11 for the measured times.
 
 Second review
 -------------
@@ -148,8 +155,12 @@ Second review
        the GDI adder.
      - medium
      - The bench runs with A = 1, B = 0 and with A = 0, B = 1 and reports the lower rate and its
-       state. Row ``plan:bench:toggle``.
-     - not built yet
+       state. Built for cell chains; the GDI chains wait for their cells (row
+       ``plan:bench:toggle_rivals``).
+     - Sign-off spec rows of qugdi_fa_cmos28_1 for each state at 1.2 V and 0.8 V.
+       ``tests/test_toggle.py::test_lower_state_and_its_figures`` picks the lower state with
+       unequal rates in both orders and checks that the bare figures and the state's name
+       follow it.
 
 Third review
 ------------
@@ -167,9 +178,14 @@ Third review
      - The toggle bench in every topology, state and supply, with block and kit chains, did not
        fit the sign-off time in CI.
      - high
-     - CI runs only the spec rows of the fastest cell chain. The rest runs under ``make study``.
-       Rows ``plan:bench:toggle`` and ``plan:bench:toggle_blocks``.
-     - not built yet
+     - CI runs only the spec rows of the fastest cell chain. The kit chain runs in
+       ``signoff/qugdi_study.toml`` under ``make study``, whose figures are kept by corner in
+       ``benches/kit_chain.toml``, a generated file that names its run. Rival and block chains
+       are rows ``plan:bench:toggle_rivals`` and ``plan:bench:toggle_blocks``.
+     - One state at one supply took 11 runs (one ripple run, two bounds, 8 steps). On 8 cores
+       the bench of qugdi_fa_cmos28_1 took 234 s for both supplies in a ``signoff run --only
+       spec``, the two states and two corners running side by side. ``.ci/run`` prints each
+       bench run's runs and minutes.
    * - 12
      - Per-state Liberty tables on a 7 by 7 grid broke the characterisation time.
      - high
@@ -206,8 +222,9 @@ Third review
      - Each state is balanced by its own devices, and rise and fall may differ by at most 15 %
        of the half period at the toggle rate in both states at 1.2 V and 0.8 V. Row
        ``plan:cell:qugdi_fa_cmos28_1:carry_first``.
-     - For the present sizes, at 1.2 V only:
-       ``tests/test_benches.py::test_carry_balance_of_the_extracted_cell`` reads the ripple
-       delays of the extracted cell in both states off the waveforms, checks the deck's
-       measures against them and bounds rise against fall. The 15 % bound needs the toggle
-       bench and is not built yet.
+     - The toggle bench in both states at 1.2 V and 0.8 V, with the 15 % bound as spec rows
+       ``balance_1p2`` and ``balance_0p8``. qugdi_fa_cmos28_1 as drawn misses both (20.0 % at
+       1.2 V with A = 1, B = 0, and 56.8 % at 0.8 V with A = 0, B = 1), so they are pending
+       rows with those figures until the carry-first resizing.
+       ``tests/test_benches.py::test_carry_balance_of_the_extracted_cell`` still bounds the
+       single-bit rise against fall at 1.2 V.

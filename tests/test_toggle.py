@@ -1,0 +1,399 @@
+import json
+import math
+
+import pytest
+
+from qugdi import InputError, toggle
+from qugdi.characterise import Spice, read_columns
+from qugdi.toggle import BITS, RAIL, START_NS, Ripple, Search, ToggleError, judge, search
+from tests.conftest import CELL, ROOT
+
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+VDD = 1.2
+
+
+def counted(threshold, flips_back=None):
+    """A pass test that passes up to a rate, and fails again from flips_back on, with its calls."""
+    calls = []
+
+    def passes(rate):
+        calls.append(rate)
+        return rate <= threshold and (flips_back is None or rate < flips_back)
+
+    return passes, calls
+
+
+def test_search_below_the_low_bound_gives_zero():
+    passes, calls = counted(99.0)
+    assert search(passes, 100.0, 1000.0) == Search(0.0, 2, False)
+    assert calls == [100.0, 1000.0]
+
+
+def test_search_above_the_top_bound_gives_the_bound_clipped():
+    passes, calls = counted(1000.0)
+    assert search(passes, 100.0, 1000.0) == Search(1000.0, 2, True)
+    assert calls == [100.0, 1000.0]
+
+
+def test_search_just_under_the_top_bound_is_not_clipped():
+    passes, _ = counted(999.0)
+    found = search(passes, 100.0, 1000.0)
+    assert not found.clipped
+    assert 999.0 - 900.0 / 256 < found.rate <= 999.0
+
+
+@pytest.mark.parametrize("threshold", [100.0, 437.3, 550.0, 996.0])
+def test_search_inside_the_bounds_ends_within_one_step(threshold):
+    passes, calls = counted(threshold)
+    found = search(passes, 100.0, 1000.0)
+    assert found.runs == len(calls) == 2 + toggle.STEPS
+    assert not found.clipped
+    assert threshold - 900.0 / 2 ** toggle.STEPS < found.rate <= threshold
+
+
+def test_search_lands_on_a_threshold_at_the_first_midpoint():
+    passes, _ = counted(550.0)
+    assert search(passes, 100.0, 1000.0).rate == 550.0
+
+
+def test_search_that_fails_low_and_passes_high_gives_zero():
+    # a pass test that flips once, from fail to pass, as no chain does
+    calls = []
+
+    def passes(rate):
+        calls.append(rate)
+        return rate > 500.0
+
+    assert search(passes, 100.0, 1000.0) == Search(0.0, 2, False)
+
+
+def test_search_of_a_function_that_flips_back():
+    # passes up to 700 and fails again from 300: the first midpoint, 550, fails
+    passes, _ = counted(700.0, flips_back=300.0)
+    found = search(passes, 100.0, 1000.0)
+    assert found.rate < 300.0
+    assert found.runs == 2 + toggle.STEPS
+
+
+def wave(period, start, cycles, high, low, edge=0.1, stuck=()):
+    """Trapezoids of a period (s) from start, high for the first half, with the listed cycles held low."""
+    times, volts = [0.0], [low]
+    for index in range(cycles):
+        begin = start + index * period
+        top = low if index in stuck else high
+        for share, level in ((0, low), (edge, top), (0.5, top), (0.5 + edge, low), (1.0, low)):
+            times.append(begin + share * period)
+            volts.append(level)
+    return times, volts
+
+
+PERIOD = 1e-9
+RIPPLE = 2.5e-9
+START = START_NS * 1e-9
+
+
+def judged(times, volts, cycles=12):
+    return judge(times, volts, VDD, START, PERIOD, RIPPLE, START + cycles * PERIOD)
+
+
+def test_judge_passes_a_swing_just_within_each_rail():
+    times, volts = wave(PERIOD, START, 12, (1 - RAIL) * VDD + 1e-4, RAIL * VDD - 1e-4)
+    assert judged(times, volts)
+
+
+@pytest.mark.parametrize("high, low", [((1 - RAIL) * VDD - 1e-4, 0.0), (VDD, RAIL * VDD + 1e-4)],
+                         ids=["high_short", "low_short"])
+def test_judge_fails_a_swing_just_past_a_rail(high, low):
+    times, volts = wave(PERIOD, START, 12, high, low)
+    assert not judged(times, volts)
+
+
+def test_judge_leaves_out_cycles_before_ripple_plus_one_period():
+    # L + T is 3.5 periods, so cycles 0 to 3 start before it and cycle 4 is the first judged
+    first = math.ceil((RIPPLE + PERIOD) / PERIOD)
+    times, volts = wave(PERIOD, START, 12, VDD, 0.0, stuck=range(first))
+    assert judged(times, volts)
+    times, volts = wave(PERIOD, START, 12, VDD, 0.0, stuck=[first])
+    assert not judged(times, volts)
+
+
+def test_judge_fails_a_cycle_stuck_at_the_end():
+    times, volts = wave(PERIOD, START, 12, VDD, 0.0, stuck=[11])
+    assert not judged(times, volts)
+
+
+def test_judge_refuses_a_missing_waveform():
+    with pytest.raises(ToggleError, match="missing"):
+        judged([], [])
+    with pytest.raises(ToggleError, match="missing"):
+        judged([0.0, 1e-9], [0.0])
+
+
+def test_judge_refuses_a_truncated_waveform():
+    times, volts = wave(PERIOD, START, 12, VDD, 0.0)
+    cut = len(times) - 3
+    with pytest.raises(ToggleError, match="ends at"):
+        judged(times[:cut], volts[:cut])
+
+
+def test_judge_refuses_a_window_with_no_whole_judged_cycle():
+    times, volts = wave(PERIOD, START, 4, VDD, 0.0)
+    with pytest.raises(ToggleError, match="no whole cycle"):
+        judged(times, volts, cycles=4)
+
+
+def ripple(rise_ns, fall_ns):
+    return Ripple(rise_ns * 1e-9, fall_ns * 1e-9, 200e-15, 5e-9, 6.0, 1)
+
+
+def result(state, rate, rise_ns=2.5, fall_ns=2.4):
+    found = Search(rate, 10, False)
+    made = toggle.Result("chain", VDD, state, ripple(rise_ns, fall_ns), found)
+    made.figures = toggle.figures(made.ripple, found)
+    return made
+
+
+@pytest.mark.parametrize("rates, picked", [((1000.0, 2000.0), "a1b0"), ((2000.0, 1000.0), "a0b1"),
+                                           ((1500.0, 1500.0), "a1b0")], ids=["a1b0_lower", "a0b1_lower", "tie"])
+def test_lower_state_and_its_figures(rates, picked):
+    results = [result("a1b0", rates[0], 2.5, 2.4), result("a0b1", rates[1], 2.6, 2.3)]
+    name, values = toggle.chain_figures(results)
+    assert name == picked
+    chosen = results[0] if picked == "a1b0" else results[1]
+    for figure, value in chosen.figures.items():
+        assert values[figure] == value
+        assert values[f"{figure}_{picked}"] == value
+
+
+def test_skew_share_by_hand():
+    # 100 ps apart at 1000 MHz, whose half period is 500 ps
+    assert toggle.skew_pct(ripple(2.5, 2.4), 1000.0) == pytest.approx(20.0)
+    assert toggle.skew_pct(ripple(2.4, 2.5), 1000.0) == pytest.approx(20.0)
+
+
+def test_greatest_skew_of_the_two_states_in_both_orders():
+    for rises in ((2.5, 2.9), (2.9, 2.5)):
+        results = [result("a1b0", 1000.0, rises[0], 2.4), result("a0b1", 1000.0, rises[1], 2.4)]
+        assert toggle.chain_figures(results)[1]["skew_pct_greatest"] == pytest.approx(100.0)
+
+
+def test_a_chain_that_never_toggles_has_no_skew_share():
+    results = [result("a1b0", 0.0), result("a0b1", 1000.0)]
+    name, values = toggle.chain_figures(results)
+    assert name == "a1b0"
+    assert "skew_pct" not in values and "skew_pct_greatest" not in values
+    assert values["toggle_mhz"] == 0.0
+
+
+def test_ratios_over_the_kit():
+    ours = {"toggle_mhz": 2000.0, "energy_fj": 300.0, "clipped": 1, "leakage_nw": 4.0}
+    kit = {"toggle_mhz": 1000.0, "energy_fj": 200.0, "clipped": 1, "leakage_nw": 0.0}
+    assert toggle.ratios(ours, kit) == {"toggle_mhz": 2.0, "energy_fj": 1.5}
+
+
+KIT_FILE = "[typ_1p20V_25C]\ntoggle_mhz = 915.2\nenergy_fj = 287.3\n"
+
+
+def test_kit_figures_read_by_corner(tmp_path):
+    path = tmp_path / "kit.toml"
+    path.write_text(KIT_FILE)
+    assert toggle.read_kit(path, "typ_1p20V_25C") == {"toggle_mhz": 915.2, "energy_fj": 287.3}
+
+
+@pytest.mark.parametrize("text, corner, message", [
+    (None, "typ_1p20V_25C", "cannot read"),
+    (KIT_FILE, "typ_0p80V_25C", "no figures for corner"),
+    (KIT_FILE + "leakage_nw = \"8\"\n", "typ_1p20V_25C", "not a finite number"),
+    (KIT_FILE + "leakage_nw = nan\n", "typ_1p20V_25C", "not a finite number"),
+    (KIT_FILE + "clipped = true\n", "typ_1p20V_25C", "not a finite number"),
+    ("[typ_1p20V_25C\n", "typ_1p20V_25C", "not TOML"),
+], ids=["missing", "corner_missing", "string", "nan", "boolean", "garbled"])
+def test_kit_figures_refused(tmp_path, text, corner, message):
+    path = tmp_path / "kit.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        toggle.read_kit(path, corner)
+
+
+STUDY = """[[spec]]
+name = "kit_toggle_mhz"
+figure = "kit_toggle.toggle_mhz"
+stretch = true
+
+[[spec]]
+name = "kit_energy_fj"
+figure = "kit_toggle.energy_fj"
+stretch = true
+
+[[spec]]
+name = "other"
+figure = "other.gain_db"
+"""
+
+VALUES = """row,where,value,unit,netlist
+kit_toggle_mhz,typ_1p20V_25C,915.169,MHz,layout
+kit_toggle_mhz,typ_0p80V_25C,360.715,MHz,layout
+kit_energy_fj,typ_1p20V_25C,287.289,fJ,layout
+kit_energy_fj,typ_0p80V_25C,125.91,fJ,layout
+other,typ_1p20V_25C,3.0,dB,layout
+"""
+
+
+def study_run(tmp_path, values=VALUES, report=None):
+    (tmp_path / "study.toml").write_text(STUDY)
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    if values is not None:
+        (run / "spec" / "values.csv").write_text(values)
+    if report is None:
+        report = json.dumps({"version": "1.6c", "name": "qugdi_study", "verdict": "OPEN"})
+    (run / "report.json").write_text(report)
+    return ["record", str(run), "--config", str(tmp_path / "study.toml"), "--out", str(tmp_path / "kit.toml")]
+
+
+def test_record_writes_what_the_bench_reads(tmp_path):
+    assert toggle.main(study_run(tmp_path)) == 0
+    text = (tmp_path / "kit.toml").read_text()
+    assert text.startswith("# Figures of the kit-gate toggle chain")
+    assert "signoff 1.6c" in text and "qugdi_study" in text
+    assert toggle.read_kit(tmp_path / "kit.toml", "typ_0p80V_25C") == {"toggle_mhz": 360.715, "energy_fj": 125.91}
+
+
+@pytest.mark.parametrize("values, report, message", [
+    (None, None, "cannot read the spec values"),
+    ("row,value\n", None, "not a values.csv"),
+    (VALUES.replace("360.715", "nan"), None, "is nan"),
+    (VALUES.replace("360.715", "fast"), None, "not a number"),
+    (VALUES.replace("kit_energy_fj,typ_0p80V_25C", "kit_toggle_mhz,typ_0p80V_25C"), None, "twice"),
+    ("\n".join(VALUES.splitlines()[:-2]) + "\n", None, "no value of kit_energy_fj at typ_0p80V_25C"),
+    (VALUES, "{", "not JSON"),
+    (VALUES, "{}", "no version"),
+], ids=["values_missing", "values_garbled", "nan", "word", "twice", "row_missing", "report_garbled", "report_empty"])
+def test_record_refuses(tmp_path, capsys, values, report, message):
+    assert toggle.main(study_run(tmp_path, values, report)) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "kit.toml").exists()
+
+
+def header(tmp_path):
+    return toggle.write_header(tmp_path / "header", "tt", 25)
+
+
+def bench(tmp_path, cell, *netlists, extra=()):
+    arguments = ["bench", cell, "--vdd", str(VDD), "--header", str(header(tmp_path)), "--work", str(tmp_path / "work")]
+    for netlist in netlists:
+        arguments += ["--netlist", str(netlist)]
+    return toggle.main(arguments + list(extra))
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_energy_and_leakage_of_a_switched_capacitor_chain(tmp_path, capsys):
+    assert bench(tmp_path, "switch_adder", CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 0
+    values = printed(capsys.readouterr().out)
+
+    # each bit's 100 fF takes C V^2 from VDD once a cycle, which is two CI edges; the 10 Mohm
+    # resistor of each bit draws V^2 / R
+    energy_fj = BITS * 100e-15 * VDD ** 2 / 2 * 1e15
+    leakage_nw = BITS * VDD ** 2 / 10e6 * 1e9
+    for state in toggle.STATES:
+        assert values[f"energy_fj_{state}"] == pytest.approx(energy_fj, rel=0.01)
+        assert values[f"leakage_nw_{state}"] == pytest.approx(leakage_nw, rel=0.001)
+
+
+def test_a_chain_that_does_not_ripple_fails_the_bench(tmp_path, capsys):
+    assert bench(tmp_path, "stuck_adder", CASES / "toggle_stuck_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 1
+    assert "does not follow CI of bit 0" in capsys.readouterr().err
+
+
+def test_an_ngspice_error_fails_the_bench(tmp_path, capsys):
+    assert bench(tmp_path, "unknown_adder", CASES / "toggle_unknown_model.spice", EXTRACTED / "sg13g2_inv_1.spice") == 1
+    assert "ngspice" in capsys.readouterr().err
+
+
+def test_a_missing_load_cell_fails_the_bench(tmp_path, capsys):
+    assert bench(tmp_path, "switch_adder", CASES / "toggle_switch_adder.spice") == 1
+    assert "no .subckt sg13g2_inv_1" in capsys.readouterr().err
+
+
+def test_a_missing_netlist_fails_the_bench(tmp_path, capsys):
+    assert bench(tmp_path, "switch_adder", tmp_path / "absent.spice", EXTRACTED / "sg13g2_inv_1.spice") == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+
+
+def test_kit_figures_without_their_corner_fail_the_bench(tmp_path, capsys):
+    kit = tmp_path / "kit.toml"
+    kit.write_text(KIT_FILE)
+    netlists = (CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice")
+    assert bench(tmp_path, "switch_adder", *netlists, extra=["--kit", str(kit)]) == 1
+    assert "--kit needs --corner" in capsys.readouterr().err
+    assert bench(tmp_path, "switch_adder", *netlists, extra=["--kit", str(kit), "--corner", "typ_0p80V_25C"]) == 1
+    assert "no figures for corner typ_0p80V_25C" in capsys.readouterr().err
+
+
+@pytest.fixture
+def chain(tmp_path):
+    """One ngspice process holding the 16-bit chain of the extracted 28T cell, A = 1, B = 0."""
+    netlists = [EXTRACTED / f"{CELL}.spice", EXTRACTED / "sg13g2_inv_1.spice"]
+    for path in netlists:
+        assert path.exists(), f"{path} is missing; make extract writes it"
+    spice = Spice(tmp_path / "chain")
+    spice.load(toggle.deck(CELL, "a1b0", VDD, header(tmp_path), netlists), "chain.sp")
+    yield spice
+    spice.close()
+
+
+def measured(spice, names):
+    found = {}
+    for line in spice.command(*[f"print {name}" for name in names]):
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            found[parts[0].strip()] = float(parts[1])
+    assert set(found) == set(names), found
+    return found
+
+
+def test_ripple_delay_against_a_finer_run(chain):
+    found = toggle.ripple(chain, VDD, toggle.HALF_NS)
+
+    # a pulse whose halves last 3 ns, just over L, with a 4 ps step, measured by ngspice from 50 % to 50 %
+    half = 3.0
+    assert found.latency_ns < half
+    chain.command(f"alter @vci[pulse] = [ 0 {VDD} {START_NS}n {toggle.EDGE_NS}n {toggle.EDGE_NS}n "
+                  f"{half - toggle.EDGE_NS}n {2 * half}n ]",
+                  f"tran 0.4p {START_NS + 2 * half}n 0 4p",
+                  f"meas tran rise trig v(c0) val={VDD / 2} rise=1 targ v(c{BITS}) val={VDD / 2} rise=1",
+                  f"meas tran fall trig v(c0) val={VDD / 2} fall=1 targ v(c{BITS}) val={VDD / 2} fall=1")
+    finer = measured(chain, ["rise", "fall"])
+    assert found.rise == pytest.approx(finer["rise"], rel=0.005)
+    assert found.fall == pytest.approx(finer["fall"], rel=0.005)
+
+
+def test_toggle_verdict_against_ngspice_measures(chain):
+    rate, latency = 1850.0, 2.5
+    verdict = toggle.step(chain, VDD, rate, latency)
+    times, _, out, _ = read_columns(chain.folder / "wave.txt", 3)
+
+    # ngspice's own greatest and least value of the same run over each cycle that the judge reads
+    period = 1e3 / rate
+    skipped = math.ceil(latency / period)
+    stop = START_NS + (skipped + 4) * period
+    windows = [(START_NS + index * period, START_NS + (index + 1) * period) for index in range(skipped + 1, skipped + 4)]
+    chain.command(f"alter @vci[pulse] = [ 0 {VDD} {START_NS}n {toggle.EDGE_NS}n {toggle.EDGE_NS}n "
+                  f"{period / 2 - toggle.EDGE_NS:.9g}n {period:.9g}n ]",
+                  f"tran {min(latency / toggle.RIPPLE_POINTS, period / toggle.PERIOD_POINTS) / 10:.9g}n {stop:.9g}n 0 "
+                  f"{min(latency / toggle.RIPPLE_POINTS, period / toggle.PERIOD_POINTS):.9g}n",
+                  *[f"meas tran high{index} max v(c{BITS}) from={begin:.9g}n to={end:.9g}n" for index, (begin, end) in enumerate(windows)],
+                  *[f"meas tran low{index} min v(c{BITS}) from={begin:.9g}n to={end:.9g}n" for index, (begin, end) in enumerate(windows)])
+    names = [f"{kind}{index}" for kind in ("high", "low") for index in range(len(windows))]
+    found = measured(chain, names)
+    assert verdict == all(found[f"high{index}"] >= (1 - RAIL) * VDD and found[f"low{index}"] <= RAIL * VDD
+                          for index in range(len(windows)))
+    for index, (begin, end) in enumerate(windows):
+        low, high = toggle.extremes(times, out, begin * 1e-9, end * 1e-9)
+        assert high == pytest.approx(found[f"high{index}"], abs=0.002)
+        assert low == pytest.approx(found[f"low{index}"], abs=0.002)

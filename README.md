@@ -51,7 +51,8 @@ arc, the internal energy of each input and the mean leakage at the reference ent
 10 fF, with a plot of delay against load. It quotes the first line of each Liberty, which names the
 run that wrote it.
 
-`.ci/run` installs the Debian packages above and runs `make check`. Two benches run apart from it.
+`.ci/run` installs the Debian packages above and runs `make check`. The toggle bench runs in it
+(section Toggle bench). Two other benches run apart from it.
 `make carry-balance` prints the ripple delays of the extracted 28T cell, and `make pass-levels`
 prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 
@@ -67,6 +68,25 @@ prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 
 Delays, energies, input capacitance and leakage at each corner are in the cell's datasheet,
 `doc/datasheets/qugdi_fa_cmos28_1.rst`, from `make lib`.
+
+The 16-bit chains of the toggle bench, typical models, 25 C, beside the kit chain (section Toggle
+bench), as `make toggle` printed them. The same figures of qugdi_fa_cmos28_1 are the spec figures
+of `make check`, and the kit chain's are those of `benches/kit_chain.toml`.
+
+| supply | state | chain | toggle | L rising | L falling | skew | energy per edge | leakage |
+|---|---|---|---|---|---|---|---|---|
+| 1.2 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 1839 MHz | 2502 ps | 2448 ps | 20.0 % | 428 fJ | 5.9 nW |
+| 1.2 V | A = 1, B = 0 (lower) | kit | 915 MHz | 1823 ps | 2211 ps | 71.0 % | 287 fJ | 8.2 nW |
+| 1.2 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 2282 MHz | 2466 ps | 2444 ps | 10.0 % | 431 fJ | 6.3 nW |
+| 1.2 V | A = 0, B = 1 | kit | 1090 MHz | 1819 ps | 2152 ps | 72.6 % | 286 fJ | 8.8 nW |
+| 0.8 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 480 MHz | 8054 ps | 7685 ps | 35.5 % | 186 fJ | 1.9 nW |
+| 0.8 V | A = 1, B = 0 (lower) | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
+| 0.8 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 533 MHz | 8027 ps | 7494 ps | 56.8 % | 188 fJ | 1.9 nW |
+| 0.8 V | A = 0, B = 1 | kit | 395 MHz | 5827 ps | 6753 ps | 73.2 % | 126 fJ | 2.8 nW |
+
+The 28T chain toggles 2.01 times as fast as the kit chain at 1.2 V and 1.33 times at 0.8 V, with a
+ripple delay about 1.37 times the kit's and 1.49 times its energy per edge. Its skew misses the
+architecture's 15 % in both states at 0.8 V and in the lower state at 1.2 V.
 
 The kit's cells for one full adder, sg13g2_xor2_1 twice and sg13g2_mux2_1, take 47.17 um2 by the
 sizes in the kit's LEF (`sg13g2_stdcell.lef`, 3.84 by 3.78 um and 4.80 by 3.78 um), so the 28T cell
@@ -129,6 +149,76 @@ The specify block of `verilog/qugdi.v` gives, for each input and output, the ris
 0.08 ns and a load of 0.01 pF, the third slew and the fourth load of the grid. Since that arc holds
 the slowest state, these are the worst delays of the cell at that entry.
 
+## Toggle bench
+
+The toggle bench measures how fast a 16-bit ripple-carry chain of one cell can toggle, and sets it
+beside a chain of the kit's gates. `python3 -m qugdi.toggle` builds each chain from extracted
+netlists. The cell chain is 16 instances of the cell with CO of each bit joined to CI of the next by
+an ideal wire. The kit chain has, for each bit, one sg13g2_xor2_1 for A xor B, a second for S and one
+sg13g2_mux2_1 for CO, whose A1 input takes the carry and whose select is A xor B. S is left unloaded,
+and CO of the last bit drives one sg13g2_inv_1 on a supply of its own, so that the chain's supply
+feeds only the chain. CI of bit 0 is a square wave with 20 ps edges from rail to rail. Every chain
+runs twice, with A = 1, B = 0 on every bit (state a1b0) and with A = 0, B = 1 (state a0b1), and the
+lower of the two rates is the chain's.
+
+Each state at one supply runs in one ngspice process with one thread, as follows.
+
+1. The ripple run raises CI of bit 0 once and lowers it once. It gives L, the delay from 50 % of CI
+   of bit 0 to 50 % of CO of bit 15 for each edge. Each half of the pulse must last at least twice L,
+   and CO of bit 15 must end each half within 2 % of its rail. The first half lasts 6 ns at 1.2 V,
+   scaled by (1.2 / VDD) cubed, and a run that misses is taken again with longer halves, at most
+   three times. The same run gives the energy per CI edge and the leakage.
+2. The search tries both bounds first, a rate of 1 / (2 L) and one of 8 / L, where L is the greater
+   of the two edges. A chain that fails at the low bound gets 0. One that passes at the top bound
+   gets the bound and the clipped flag. Otherwise 8 bisection steps follow, and the rate is the
+   highest that passed, within a 256th of the span between the bounds.
+3. A step at one rate runs for L plus four periods, rounded up to whole periods. It passes when CO
+   of bit 15 comes within 10 % of each rail in every cycle of the input that starts after L plus
+   one period.
+
+ngspice runs with `reltol=1e-3` and a largest step of a 400th of the half pulse in the ripple run,
+and of the lesser of L / 160 and a 40th of the period in a step. Step control alone put L of the
+28T chain 430 ps late. With these steps L lies within 0.5 % of a run with a 4 ps step, as a test
+holds.
+
+| figure | unit | meaning |
+|---|---|---|
+| toggle_mhz | MHz | the highest rate that passes |
+| clipped | | 1 when the top bound passed |
+| ripple_rise_ps, ripple_fall_ps | ps | L of the rising and the falling edge |
+| skew_pct | % | L of the two edges apart, as a share of the half period at the state's own rate; absent at a rate of 0 |
+| energy_fj | fJ | energy from the chain's supply per CI edge, less leakage, from the ripple run, whose rate lies below 1 / (4 L) |
+| leakage_nw | nW | power from the chain's supply at the operating points with CI of bit 0 low and high, their mean |
+
+Each figure is printed with the suffix of its state, `_a1b0` or `_a0b1`, and bare for the state with
+the lower rate, which a line of the output names. `skew_pct_greatest` is the greater skew share of
+the two states.
+
+A run that ngspice stops with an error, a waveform that is missing or ends early, a netlist without
+one of the chain's cells, and a chain whose CO of bit 15 never follows CI make the bench exit with
+1, and sign-off then fails its rows. The bench reads whole waveforms and takes none of its figures
+from an ngspice measure, so a step that fails leaves no figure empty and its `[[bench]]` has no
+`may_fail`.
+
+### Where it runs
+
+| command | chains | supplies |
+|---|---|---|
+| `make check` | qugdi_fa_cmos28_1, the library's fastest cell chain, as bench `toggle` of `signoff/qugdi.toml` | typ_1p20V_25C and typ_0p80V_25C |
+| `make study` | the kit chain, as bench `kit_toggle` of `signoff/qugdi_study.toml` | typ_1p20V_25C and typ_0p80V_25C |
+| `make toggle` | qugdi_fa_cmos28_1 and the kit chain, printed as a table with ratios | 1.2 V and 0.8 V, typical, 25 C |
+| `make lowvdd` | as `make toggle` | 1.2 V, 0.8 V and 0.6 V |
+
+In sign-off the bench reads the kit chain's figures at its corner from `benches/kit_chain.toml` and
+prints each beside its own as `kit_NAME`, with the ratio as `ratio_NAME`. `make study` writes that
+file with `python3 -m qugdi.toggle record` from the study run's `spec/values.csv`, and its first
+lines name that run. The kit chain runs only there, as the design review's finding 11 asks, since
+in CI it would about double the bench's minutes. The spec rows of `signoff/qugdi.limits.toml` hold the lower
+toggle rate, both states' delays, skew shares and energies at each of the two corners, and record
+the kit's figures as stretch rows. The balance rows (`balance_1p2`, `balance_0p8`) hold the
+architecture's limit of 15 % on the greater skew share, which qugdi_fa_cmos28_1 misses now, so they
+are in `signoff/pending` with the measured skew.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs and does not carry.
@@ -137,8 +227,9 @@ signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pen
 
 | file | holds |
 |---|---|
-| `signoff/qugdi.limits.toml` | the specification's part: kind, kit, and the corners with their Liberty |
-| `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, rebuilt views and planted faults |
+| `signoff/qugdi.limits.toml` | the specification's part: kind, kit, the corners with their Liberty, and the spec rows |
+| `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, the toggle bench, rebuilt views and planted faults |
+| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the kit chain's toggle bench, as stretch rows |
 | `signoff/pending` | every failing item, and every cell, view, corner, bench, block and fault not built yet |
 
 ## Layout generator
@@ -172,6 +263,7 @@ Metal1 branches from the contact straps and gate pads. Signal pins are Metal2 tr
 | `qugdi/characterise.py` | Liberty from ngspice runs on the extracted netlists (`python3 -m qugdi.characterise`) |
 | `qugdi/liberty.py` | writes and reads Liberty, and the cells' functions in it |
 | `qugdi/datasheet.py` | the datasheets (`python3 -m qugdi.datasheet`) |
+| `qugdi/toggle.py` | the toggle bench and the kit chain's figures (`python3 -m qugdi.toggle`) |
 
 A missing or garbled rule table, CDL or plan stops the build with a message that names the file and
 line, and no GDS is written.
