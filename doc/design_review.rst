@@ -182,10 +182,13 @@ Third review
        ``signoff/qugdi_study.toml`` under ``make study``, whose figures are kept by corner in
        ``benches/kit_chain.toml``, a generated file that names its run. Rival and block chains
        are rows ``plan:bench:toggle_rivals`` and ``plan:bench:toggle_blocks``.
-     - One state at one supply took 11 runs (one ripple run, two bounds, 8 steps). On 8 cores
-       the bench of qugdi_fa_cmos28_1 took 234 s for both supplies in a ``signoff run --only
-       spec``, the two states and two corners running side by side. ``.ci/run`` prints each
-       bench run's runs and minutes.
+     - One state at one supply took 11 runs (one ripple run, two bounds, 8 steps), 22 a supply.
+       ``.ci/run`` prints each bench run's runs and minutes. In a clean-clone run of ``.ci/run``
+       at commit 02092be held to 2 cores with ``taskset``, the bench of qugdi_fa_cmos28_1 took
+       7.6 minutes at 1.2 V and 7.9 at 0.8 V, the two corners side by side, sign-off took 9.7
+       of its 25 minutes and the whole run 17.3 of 60. The same run on 6 cores took 3.1 and
+       3.4 minutes for the bench, 4.0 for sign-off and 9.2 in all. The kit chain and the rival
+       and block chains are not in that time.
    * - 12
      - Per-state Liberty tables on a 7 by 7 grid broke the characterisation time.
      - high

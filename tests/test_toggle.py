@@ -143,6 +143,24 @@ def test_judge_refuses_a_window_with_no_whole_judged_cycle():
         judged(times, volts, cycles=4)
 
 
+@pytest.mark.parametrize("rise_ns, fall_ns", [(2.5, 2.4), (2.4, 2.5)], ids=["rise_later", "fall_later"])
+def test_bounds_follow_the_later_edge(rise_ns, fall_ns):
+    latency = ripple(rise_ns, fall_ns).latency_ns
+    assert latency == pytest.approx(2.5)
+    assert toggle.bounds(latency) == pytest.approx((200.0, 3200.0))
+
+
+@pytest.mark.parametrize("high, low, settled", [
+    (VDD * (1 - toggle.SETTLED) + 1e-4, VDD * toggle.SETTLED - 1e-4, True),
+    (VDD * (1 - toggle.SETTLED) - 1e-4, 0.0, False),
+    (VDD, VDD * toggle.SETTLED + 1e-4, False),
+], ids=["within", "high_short", "low_short"])
+def test_ripple_run_settles_within_its_share_of_the_rail(high, low, settled):
+    times = [0.0, 1e-9, 2.5e-9, 3e-9, 4e-9]
+    volts = [0.0, high, high, low, low]
+    assert toggle.settled_halves(times, volts, VDD, 2.5e-9) == settled
+
+
 def ripple(rise_ns, fall_ns):
     return Ripple(rise_ns * 1e-9, fall_ns * 1e-9, 200e-15, 5e-9, 6.0, 1)
 

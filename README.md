@@ -70,8 +70,9 @@ Delays, energies, input capacitance and leakage at each corner are in the cell's
 `doc/datasheets/qugdi_fa_cmos28_1.rst`, from `make lib`.
 
 The 16-bit chains of the toggle bench, typical models, 25 C, beside the kit chain (section Toggle
-bench), as `make toggle` printed them. The same figures of qugdi_fa_cmos28_1 are the spec figures
-of `make check`, and the kit chain's are those of `benches/kit_chain.toml`.
+bench), as `make lowvdd` printed them. `make toggle` prints the same rows at 1.2 V and 0.8 V, the
+spec figures of `make check` are those of qugdi_fa_cmos28_1, and `benches/kit_chain.toml` holds
+those of the kit chain.
 
 | supply | state | chain | toggle | L rising | L falling | skew | energy per edge | leakage |
 |---|---|---|---|---|---|---|---|---|
@@ -83,10 +84,15 @@ of `make check`, and the kit chain's are those of `benches/kit_chain.toml`.
 | 0.8 V | A = 1, B = 0 (lower) | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
 | 0.8 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 533 MHz | 8027 ps | 7494 ps | 56.8 % | 188 fJ | 1.9 nW |
 | 0.8 V | A = 0, B = 1 | kit | 395 MHz | 5827 ps | 6753 ps | 73.2 % | 126 fJ | 2.8 nW |
+| 0.6 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 81.6 MHz | 31620 ps | 27900 ps | 60.7 % | 104 fJ | 1.1 nW |
+| 0.6 V | A = 1, B = 0 (lower) | kit | 145 MHz | 23310 ps | 24250 ps | 27.0 % | 70 fJ | 1.5 nW |
+| 0.6 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 82.9 MHz | 31820 ps | 26860 ps | 82.2 % | 105 fJ | 1.1 nW |
+| 0.6 V | A = 0, B = 1 | kit | 154 MHz | 22650 ps | 24640 ps | 61.2 % | 70 fJ | 1.6 nW |
 
-The 28T chain toggles 2.01 times as fast as the kit chain at 1.2 V and 1.33 times at 0.8 V, with a
-ripple delay about 1.37 times the kit's and 1.49 times its energy per edge. Its skew misses the
-architecture's 15 % in both states at 0.8 V and in the lower state at 1.2 V.
+The 28T chain toggles 2.01 times as fast as the kit chain at 1.2 V and 1.33 times at 0.8 V, but
+0.56 times at 0.6 V, where its rising ripple is 3.7 ns slower than its falling one. Its ripple
+delay is about 1.37 times the kit's and its energy per edge 1.49 times. Its skew misses the
+architecture's 15 % in both states at 0.8 V and 0.6 V and in the lower state at 1.2 V.
 
 The kit's cells for one full adder, sg13g2_xor2_1 twice and sg13g2_mux2_1, take 47.17 um2 by the
 sizes in the kit's LEF (`sg13g2_stdcell.lef`, 3.84 by 3.78 um and 4.80 by 3.78 um), so the 28T cell
@@ -218,6 +224,11 @@ toggle rate, both states' delays, skew shares and energies at each of the two co
 the kit's figures as stretch rows. The balance rows (`balance_1p2`, `balance_0p8`) hold the
 architecture's limit of 15 % on the greater skew share, which qugdi_fa_cmos28_1 misses now, so they
 are in `signoff/pending` with the measured skew.
+
+Each state at one supply takes 11 runs. `.ci/run` prints the runs and minutes of each bench run
+after the stage minutes. In a clean-clone run of `.ci/run` held to 2 cores with `taskset`, the bench
+took 7.6 minutes at 1.2 V and 7.9 at 0.8 V, side by side, within 9.7 minutes of sign-off and 17.3
+in all.
 
 ## Sign-off
 
