@@ -86,7 +86,6 @@ class Result:
     state: str
     ripple: Ripple
     search: Search
-    seconds: float = 0.0
     figures: dict = field(default_factory=dict)
 
 
@@ -247,7 +246,6 @@ def run(spice, vdd, width_ns, period_ns, stop_ns, step_ns):
                   f"tran {step_ns / 10:.9g}n {stop_ns:.9g}n 0 {step_ns:.9g}n",
                   f"wrdata {data.name} v(c0) v(c{BITS}) i(vchain)",
                   "destroy all")
-    spice.runs += 1
     try:
         return read_columns(data, 3)
     except CharacteriseError as error:
@@ -352,7 +350,7 @@ def measure(chain, state, vdd, header, netlists, folder):
         raise ToggleError(str(error)) from None
     finally:
         spice.close()
-    result = Result(chain, vdd, state, found_ripple, found, time.monotonic() - started)
+    result = Result(chain, vdd, state, found_ripple, found)
     result.figures = figures(found_ripple, found)
     return result
 
