@@ -18,6 +18,14 @@ METALS = {
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
+# the drawn layers that carry a pin's net down to its gates and diffusion
+ANTENNA_LAYERS = {
+    "Activ": layers.ACTIV, "GatPoly": layers.GATPOLY, "Cont": layers.CONT,
+    "Metal1": layers.METAL1, "Via1": layers.VIA1, "Metal2": layers.METAL2,
+}
+# antenna areas are written in 0.0001 um2 steps, as the kit's LEF does
+AREA_STEP = 100
+
 
 class LefError(Exception):
     pass
@@ -55,6 +63,68 @@ def _rectangles(region, cell_name, layer):
         " ".join(_number(value) for value in (box.left, box.bottom, box.right, box.top))
         for box in boxes
     ]
+
+
+def _area(square_nanometres):
+    """An area in um2 to four decimals, half a step rounded up, in integers so that it never wobbles."""
+    steps = (square_nanometres + AREA_STEP // 2) // AREA_STEP
+    return f"{steps // 10000}.{steps % 10000:04d}".rstrip("0").rstrip(".")
+
+
+def _nets(cell, polygons):
+    """The cell's drawn nets: for each, its shapes on Metal1 and Metal2, its gate area (GatPoly over
+    Activ) and its source/drain area (Activ less GatPoly), in nm and nm2."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell.name)
+    for layer in ANTENNA_LAYERS.values():
+        top.shapes(layout.layer(*layer)).insert(_region(polygons, layer))
+
+    connectivity = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {name: connectivity.make_layer(layout.layer(*layer), name) for name, layer in ANTENNA_LAYERS.items()}
+    drawn["gate"] = drawn["Activ"] & drawn["GatPoly"]
+    drawn["diffusion"] = drawn["Activ"] - drawn["GatPoly"]
+    connectivity.register(drawn["gate"], "gate")
+    connectivity.register(drawn["diffusion"], "diffusion")
+    for name in ("Metal2", "Via1", "Metal1", "Cont", "GatPoly", "gate", "diffusion"):
+        connectivity.connect(drawn[name])
+    for upper, lower in (("Metal2", "Via1"), ("Via1", "Metal1"), ("Metal1", "Cont"),
+                         ("Cont", "GatPoly"), ("GatPoly", "gate"), ("Cont", "diffusion")):
+        connectivity.connect(drawn[upper], drawn[lower])
+    connectivity.extract_netlist()
+
+    nets = []
+    for circuit in connectivity.netlist().each_circuit():
+        for net in circuit.each_net():
+            nets.append({
+                "Metal1": connectivity.shapes_of_net(net, drawn["Metal1"], True),
+                "Metal2": connectivity.shapes_of_net(net, drawn["Metal2"], True),
+                "gate": connectivity.shapes_of_net(net, drawn["gate"], True).area(),
+                "diffusion": connectivity.shapes_of_net(net, drawn["diffusion"], True).area(),
+            })
+    return nets
+
+
+def _antenna(cell, name, direction, shapes, nets):
+    """The antenna lines of one signal pin: the gate and diffusion areas of every net its shapes touch."""
+    reached = [net for net in nets
+               if any(not (net[metal] & region).is_empty() for metal, region in shapes.items())]
+    gate = sum(net["gate"] for net in reached)
+    diffusion = sum(net["diffusion"] for net in reached)
+    if direction == "I" and not gate:
+        raise LefError(f"{cell.name}: input {name} reaches no gate")
+    if direction == "O" and not diffusion:
+        raise LefError(f"{cell.name}: output {name} reaches no diffusion")
+    if direction == "B" and not gate and not diffusion:
+        raise LefError(f"{cell.name}: inout {name} reaches neither gate nor diffusion")
+
+    lines = []
+    if direction in "OB" and diffusion:
+        lines += [f"    ANTENNADIFFAREA {_area(diffusion)} LAYER {metal} ;" for metal in METALS if metal in shapes]
+    if direction in "IB" and gate:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {_area(gate)} LAYER {metal} ;" for metal in METALS if metal in shapes]
+    return lines
 
 
 def _header(command):
@@ -148,6 +218,7 @@ def macro(cell, ports, site=SITE) -> str:
     polygons = cell.get_polygons()
     box = _size(cell, polygons, site)
     pins, pin_regions = _pins(cell, polygons, ports)
+    nets = _nets(cell, polygons)
 
     lines = [
         f"MACRO {cell.name}",
@@ -167,6 +238,7 @@ def macro(cell, ports, site=SITE) -> str:
             ]
         else:
             lines += [f"    DIRECTION {DIRECTIONS[direction]} ;", "    USE SIGNAL ;"]
+            lines += _antenna(cell, name, direction, pins[name], nets)
         lines.append("    PORT")
         for metal in METALS:
             if metal in pins[name]:
