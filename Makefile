@@ -59,11 +59,13 @@ build/extracted/%.spice: build/gds/%.gds signoff/qugdi.toml | machine
 build/extracted/sg13g2_%.spice: | machine
 	$(SIGNOFF) extract signoff/qugdi.toml sg13g2_$*
 
-# Liberty at every corner, one ngspice process a table, one worker a core
+# Liberty at every corner, one ngspice process a table, one worker a core, and the worst miss of
+# interpolation between grid points on the fastest cell's carry arc
 lib: $(LIBS)
 
 $(LIBS) &: $(EXTRACTED) build/lef/qugdi.lef signoff/qugdi.limits.toml qugdi/__init__.py qugdi/characterise.py qugdi/liberty.py qugdi/verilog.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
-	@$(call TIMED,$(RUN) -m qugdi.characterise $(CELLS) $(CORNERS:%=--corner %) --out build/lib,lib)
+	@$(call TIMED,$(RUN) -m qugdi.characterise $(CELLS) $(CORNERS:%=--corner %) --out build/lib \
+		--centres $(FASTEST) CI CO --centre-corner $(TYPICAL),lib)
 
 # datasheets from the Liberty of every corner, committed by make datasheets
 datasheet-sources: $(DATASHEETS)

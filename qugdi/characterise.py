@@ -16,20 +16,17 @@ from qugdi import InputError, liberty, netlist, read_toml, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# input slews (ns, 20 to 80 %) and loads (pF) of the 7 by 7 grid
-SLEWS = (0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.6)
-LOADS = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08)
+# input slews (ns, 20 to 80 %) and loads (pF) of every timing and energy table, spaced so that the
+# delay of the 28T's CI to CO arc at the centre of each grid square lies within CENTRE_MISS of ngspice
+SLEWS = (0.01, 0.08, 0.3, 0.7, 1.6)
+LOADS = (0.0005, 0.003, 0.01, 0.03, 0.08)
+POINTS = tuple(itertools.product(SLEWS, LOADS))
 
-# rows and columns of the 7 by 7 grid that the 5 by 5 per-state tables use
-STATE_INDICES = (0, 2, 3, 5, 6)
-STATE_POINTS = tuple(itertools.product(STATE_INDICES, STATE_INDICES))
-ALL_POINTS = tuple(itertools.product(range(len(SLEWS)), range(len(LOADS))))
+# the entry that the Verilog delays and the datasheets quote, and where input capacitance is taken
+REFERENCE = (0.08, 0.01)
 
-# 0.2 ns and 0.01 pF, the middle of the 5 by 5 grid
-SCREEN = (3, 3)
-
-# 0.08 ns and 0.01 pF, the entry that the Verilog delays and the datasheets quote
-REFERENCE = (2, 3)
+# an interpolated delay at the centre of a grid square may miss ngspice there by this share
+CENTRE_MISS = 0.05
 
 # what the Liberty header states, and the runs use
 THRESHOLDS = {
@@ -112,6 +109,7 @@ class Cell:
     inputs: list
     outputs: list
     functions: dict
+    footprint: str
     area: float
     netlist: Path
 
@@ -181,11 +179,33 @@ def read_cell(name, source, extracted, lef):
         if subcircuit.directions[port] == "B" and port not in SUPPLIES:
             raise InputError(f"{subcircuit.path}: {port} is neither a signal nor one of {', '.join(SUPPLIES)}")
     functions = {output: liberty.parse_function(table[output]) for output in outputs}
+    footprint = table.get(verilog.FOOTPRINT)
+    if not isinstance(footprint, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", footprint):
+        raise InputError(f"{Path(source) / name / 'function.toml'}: {verilog.FOOTPRINT} must name the cell's "
+                         f"Liberty footprint in one word, not {footprint!r}")
     area = round(math.prod(float(side) for side in read_size(lef, name)), 6)
-    cell = Cell(name, subcircuit.ports, inputs, outputs, functions, area,
+    cell = Cell(name, subcircuit.ports, inputs, outputs, functions, footprint, area,
                 Path(extracted) / f"{name}.spice")
     check_extracted(cell.netlist, cell)
     return cell
+
+
+def truth_table(cell):
+    rows = []
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        values = dict(zip(cell.inputs, levels))
+        rows.append(tuple(liberty.evaluate(cell.functions[output], values) for output in cell.outputs))
+    return tuple(cell.inputs), tuple(cell.outputs), tuple(rows)
+
+
+def check_footprints(cells):
+    """Cells of one footprint must have the same pins and function, since a tool swaps them freely."""
+    first = {}
+    for cell in cells:
+        other = first.setdefault(cell.footprint, cell)
+        if truth_table(other) != truth_table(cell):
+            raise InputError(f"{cell.name} and {other.name} share the footprint {cell.footprint} "
+                             "but differ in pins or function")
 
 
 def switching(cell, transition):
@@ -396,8 +416,8 @@ class Spice:
 
 
 def characterise_point(spice, cell, corner, transition, point, settle):
-    """Delay, slew, energy and input charge of one transition at one grid point."""
-    slew, capacitance = SLEWS[point[0]], LOADS[point[1]]
+    """Delay, slew, energy and input charge of one transition at one input slew and load."""
+    slew, capacitance = point
     moved = switching(cell, transition)
     ramp = ramp_ns(slew)
     low, high = (0.0, corner.vdd) if transition.edge == "rise" else (corner.vdd, 0.0)
@@ -452,7 +472,7 @@ def run_table(spice, cell, corner, transition, points):
     results = {}
     for point in sorted(points):
         results[point] = characterise_point(spice, cell, corner, transition, point,
-                                            settle_ns(corner, LOADS[point[1]]))[0]
+                                            settle_ns(corner, point[1]))[0]
     return results
 
 
@@ -490,9 +510,70 @@ def greatest(tables, point):
     return best
 
 
-def screen(candidates, point=SCREEN):
-    """The state slowest at the screening point, for each table kind."""
-    return {kind: greatest(tables, point)[0] for kind, tables in candidates.items()}
+def centres(slews, loads):
+    """The centre of every grid square, as (slew, load)."""
+    return [((slews[row] + slews[row + 1]) / 2, (loads[column] + loads[column + 1]) / 2)
+            for row in range(len(slews) - 1) for column in range(len(loads) - 1)]
+
+
+def _segment(axis, value):
+    for index in range(len(axis) - 1):
+        if axis[index] <= value <= axis[index + 1]:
+            return index
+    raise ValueError(f"{value:g} lies outside {axis[0]:g} to {axis[-1]:g}")
+
+
+def bilinear(values, slews, loads, slew, load):
+    """A table's value between its points as an STA tool takes it, linear in slew and in load."""
+    row, column = _segment(slews, slew), _segment(loads, load)
+    low_slew, high_slew = slews[row], slews[row + 1]
+    low_load, high_load = loads[column], loads[column + 1]
+    across = (slew - low_slew) / (high_slew - low_slew)
+    up = (load - low_load) / (high_load - low_load)
+    return ((1 - across) * (1 - up) * values[(low_slew, low_load)] + (1 - across) * up * values[(low_slew, high_load)]
+            + across * (1 - up) * values[(high_slew, low_load)] + across * up * values[(high_slew, high_load)])
+
+
+@dataclass(frozen=True)
+class Miss:
+    share: float
+    table: str
+    centre: tuple
+    interpolated: float
+    simulated: float
+
+    def __str__(self):
+        return (f"{self.share * 100:.2f} % ({self.table}, {self.centre[0]:g} ns, {self.centre[1]:g} pF: "
+                f"table {self.interpolated * 1e12:.1f} ps, ngspice {self.simulated * 1e12:.1f} ps)")
+
+
+def misses(grid, simulated, slews, loads):
+    """Each table's interpolation at each square centre against ngspice there. grid maps a table's
+    name to its values at the grid points, simulated to ngspice's values at the centres."""
+    found = []
+    for table, values in grid.items():
+        for point in itertools.product(slews, loads):
+            if point not in values:
+                raise CharacteriseError(f"{table}: no value at {point[0]:g} ns, {point[1]:g} pF")
+        if table not in simulated:
+            raise CharacteriseError(f"{table}: no ngspice value at any square centre")
+        for centre, value in simulated[table].items():
+            if value <= 0:
+                raise CharacteriseError(f"{table}: ngspice gives a delay of {value:g} s at {centre}")
+            between = bilinear(values, slews, loads, *centre)
+            found.append(Miss(abs(between - value) / value, table, centre, between, value))
+    if not found:
+        raise CharacteriseError("no square centre was compared")
+    return found
+
+
+def worst(found):
+    """The greatest miss; ties go to the one listed first."""
+    best = None
+    for miss in found:
+        if best is None or miss.share > best.share:
+            best = miss
+    return best
 
 
 class Library:
@@ -505,8 +586,8 @@ class Library:
         self.workers = workers
         self.lock = threading.Lock()
         self.results = {}
+        self.centres = {}
         self.leakage = {}
-        self.picked = {}
         self.seconds = []
         self.runs = 0
 
@@ -516,7 +597,7 @@ class Library:
                 self.local.index = self.free.pop(0)
         return self.work / f"worker{self.local.index}"
 
-    def table_job(self, cell, corner, transition, points):
+    def table_job(self, store, cell, corner, transition, points):
         started = time.monotonic()
         spice = Spice(self.worker())
         try:
@@ -524,7 +605,7 @@ class Library:
         finally:
             spice.close()
         with self.lock:
-            self.results.setdefault((corner.name, transition), {}).update(results)
+            store.setdefault((corner.name, transition), {}).update(results)
             self.seconds.append(time.monotonic() - started)
             self.runs += spice.runs
 
@@ -547,42 +628,53 @@ class Library:
                 if future.exception():
                     raise future.exception()
 
-    def picks(self, cell, corner):
-        """Transitions to run on the whole grid: for each arc without 'when' and each table, the
-        transition of the state slowest at the screening point."""
-        chosen = set()
-        for output in cell.outputs:
-            for pin in cell.inputs:
-                candidates = {}
-                for transition in transitions(cell):
-                    edge = switching(cell, transition).get(output)
-                    if transition.pin != pin or edge is None:
-                        continue
-                    values = self.results[(corner.name, transition)]
-                    for index, kind in enumerate(("delay", "slew")):
-                        candidates.setdefault((edge, kind), []).append(
-                            (transition, {point: values[point].timing[output][index] for point in values}))
-                chosen.update(screen(candidates).values())
-        return sorted(chosen, key=transitions(cell).index)
+    def arc(self, cell_name, pin, output, corner_name):
+        """Cell, corner and transitions of one arc, named as on the command line."""
+        cell = next((cell for cell in self.cells if cell.name == cell_name), None)
+        corner = next((corner for corner in self.corners if corner.name == corner_name), None)
+        if cell is None or corner is None:
+            raise InputError(f"no cell {cell_name} at a corner {corner_name} is characterised here")
+        found = [transition for transition in transitions(cell)
+                 if transition.pin == pin and output in switching(cell, transition)]
+        if not found:
+            raise InputError(f"{cell_name} has no arc from {pin} to {output}")
+        return cell, corner, found
 
-    def characterise(self):
-        first = []
+    def characterise(self, centre_arc=None):
+        """Every transition on the whole grid, leakage, and the transitions of one arc at the
+        centre of every grid square, for the check of interpolation between points."""
+        jobs = []
         for corner in self.corners:
             for cell in self.cells:
-                first.append((self.leakage_job, cell, corner))
-                first += [(self.table_job, cell, corner, transition, STATE_POINTS)
-                          for transition in transitions(cell)]
-        self.run(first)
+                jobs.append((self.leakage_job, cell, corner))
+                jobs += [(self.table_job, self.results, cell, corner, transition, POINTS)
+                         for transition in transitions(cell)]
+        if centre_arc:
+            cell, corner, found = self.arc(*centre_arc)
+            jobs += [(self.table_job, self.centres, cell, corner, transition, centres(SLEWS, LOADS))
+                     for transition in found]
+        self.run(jobs)
 
-        rest = [point for point in ALL_POINTS if point not in STATE_POINTS]
-        for corner in self.corners:
-            for cell in self.cells:
-                self.picked[(corner.name, cell.name)] = self.picks(cell, corner)
-        second = [(self.table_job, cell, corner, transition, rest)
-                  for corner in self.corners for cell in self.cells
-                  for transition in self.picked[(corner.name, cell.name)]]
-        self.run(second)
-        return len(first) - len(self.corners) * len(self.cells), len(second)
+    def centre_misses(self, cell_name, pin, output, corner_name):
+        """The delay tables of one arc, each state's and the one without 'when', against ngspice at
+        the centre of every grid square."""
+        cell, corner, found = self.arc(cell_name, pin, output, corner_name)
+        grid, simulated = {}, {}
+        for edge in ("rise", "fall"):
+            states = [transition for transition in found if switching(cell, transition)[output] == edge]
+            for transition in states:
+                name = f"cell_{edge} with {liberty.when(transition.state) or 'no side input'}"
+                grid[name] = {point: value.timing[output][0]
+                              for point, value in self.results[(corner.name, transition)].items()}
+                simulated[name] = {point: value.timing[output][0]
+                                   for point, value in self.centres[(corner.name, transition)].items()}
+            if len(states) > 1:
+                name = f"cell_{edge} without when"
+                grid[name] = {point: max(grid[f"cell_{edge} with {liberty.when(state.state)}"][point]
+                                         for state in states) for point in POINTS}
+                simulated[name] = {centre: max(simulated[f"cell_{edge} with {liberty.when(state.state)}"][centre]
+                                               for state in states) for centre in centres(SLEWS, LOADS)}
+        return misses(grid, simulated, SLEWS, LOADS)
 
 
 def ngspice_version():
@@ -596,15 +688,8 @@ def ngspice_version():
     return match.group(0)
 
 
-def _indices(points):
-    rows = sorted({point[0] for point in points})
-    columns = sorted({point[1] for point in points})
-    return rows, columns
-
-
-def _grid(values, points, scale):
-    rows, columns = _indices(points)
-    return [[values[(row, column)] * scale for column in columns] for row in rows]
+def _grid(values, scale):
+    return [[values[(slew, load)] * scale for load in LOADS] for slew in SLEWS]
 
 
 def sense(edges):
@@ -628,11 +713,11 @@ class Tables:
     def of(self, pin, state):
         return [transition for transition in self.all if transition.pin == pin and transition.state == state]
 
-    def timing(self, output, transition, index, points):
+    def timing(self, output, transition, index):
         values = self.values(transition)
-        return {point: values[point].timing[output][index] for point in points}
+        return {point: values[point].timing[output][index] for point in POINTS}
 
-    def energy(self, transition, points):
+    def energy(self, transition):
         leakage = self.library.leakage[(self.corner.name, self.cell.name)]
         before = dict(transition.state, **{transition.pin: 0 if transition.edge == "rise" else 1})
         after = dict(before, **{transition.pin: 1 - before[transition.pin]})
@@ -641,48 +726,37 @@ class Tables:
         values = self.values(transition)
         return {point: internal_energy(values[point].supply_charge, self.corner.vdd, *currents,
                                        values[point].split, values[point].stop, values[point].loads_charged)
-                for point in points}
+                for point in POINTS}
 
     def capacitance(self, pin, edge):
-        found = [self.values(transition)[SCREEN].input_charge / self.corner.vdd for transition in self.all
+        """Charge over swing at the reference entry, the mean of the pin's own transitions of that edge."""
+        found = [self.values(transition)[REFERENCE].input_charge / self.corner.vdd for transition in self.all
                  if transition.pin == pin and transition.edge == edge]
         return abs(sum(found) / len(found))
 
     def greatest_tables(self, output, pin):
-        """Tables of the arc without 'when': at the points of the 5 by 5 grid the greatest of every
-        state, elsewhere the greatest of the picked ones."""
-        picked = self.library.picked[(self.corner.name, self.cell.name)]
+        """Tables of the arc without 'when': the greatest of every state at every entry."""
         tables = {}
         for edge in ("rise", "fall"):
             every = [transition for transition in self.all
                      if transition.pin == pin and switching(self.cell, transition).get(output) == edge]
-            chosen = [transition for transition in every if transition in picked]
-            if not chosen:
-                raise CharacteriseError(f"{self.cell.name} {output} from {pin}: no picked transition gives a {edge}")
+            if not every:
+                raise CharacteriseError(f"{self.cell.name} {output} from {pin}: no transition gives a {edge}")
             for index, kind in enumerate(("delay", "slew")):
-                tables[(edge, kind)] = {
-                    point: greatest([(transition, self.timing(output, transition, index, [point]))
-                                     for transition in (every if point in STATE_POINTS else chosen)], point)[1]
-                    for point in ALL_POINTS}
+                states = [(transition, self.timing(output, transition, index)) for transition in every]
+                tables[(edge, kind)] = {point: greatest(states, point)[1] for point in POINTS}
         return tables
 
 
-def _timing_tables(writer, tables, points):
-    template = "delay_7x7" if len(points) == len(ALL_POINTS) else "delay_5x5"
-    rows, columns = _indices(points)
-    index_1 = [SLEWS[row] for row in rows]
-    index_2 = [LOADS[column] for column in columns]
+def _timing_tables(writer, tables):
     for kind, key in (("cell_rise", ("rise", "delay")), ("rise_transition", ("rise", "slew")),
                       ("cell_fall", ("fall", "delay")), ("fall_transition", ("fall", "slew"))):
-        writer.table(kind, template, _grid(tables[key], points, 1e9), index_1, index_2)
+        writer.table(kind, "delay_5x5", _grid(tables[key], 1e9), SLEWS, LOADS)
 
 
 def _energy_tables(writer, tables):
-    rows, columns = _indices(STATE_POINTS)
-    index_1 = [SLEWS[row] for row in rows]
-    index_2 = [LOADS[column] for column in columns]
     for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-        writer.table(kind, "energy_5x5", _grid(tables[edge], STATE_POINTS, 1e12), index_1, index_2)
+        writer.table(kind, "energy_5x5", _grid(tables[edge], 1e12), SLEWS, LOADS)
 
 
 def write_cell(writer, tables):
@@ -690,6 +764,7 @@ def write_cell(writer, tables):
     leakage = tables.library.leakage[(corner.name, cell.name)]
     writer.open("cell", cell.name)
     writer.attribute("area", liberty.number(cell.area))
+    writer.attribute("cell_footprint", cell.footprint, quoted=True)
     writer.attribute("cell_leakage_power", liberty.number(sum(value.power for value in leakage.values())
                                                           / len(leakage) * 1e12))
     for state, value in leakage.items():
@@ -727,7 +802,13 @@ def write_cell(writer, tables):
                 pair = tables.of(pin, state)
                 by_output_edge = {switching(cell, transition)[output]: transition for transition in pair}
                 edges += [(transition.edge, switching(cell, transition)[output]) for transition in pair]
-                timing = {(edge, kind): tables.timing(output, by_output_edge[edge], index, STATE_POINTS)
+                if all(energy_output(cell, transition) == output for transition in pair):
+                    energies.append((state, {edge: tables.energy(by_output_edge[edge]) for edge in ("rise", "fall")}))
+
+                # a pin with no side input has no state to name, and its one arc is the one without 'when'
+                if not state:
+                    continue
+                timing = {(edge, kind): tables.timing(output, by_output_edge[edge], index)
                           for edge in ("rise", "fall") for index, kind in enumerate(("delay", "slew"))}
                 writer.open("timing")
                 writer.attribute("related_pin", pin, quoted=True)
@@ -736,20 +817,19 @@ def write_cell(writer, tables):
                 writer.attribute("timing_type", "combinational")
                 writer.attribute("when", liberty.when(state), quoted=True)
                 writer.attribute("sdf_cond", liberty.sdf_condition(state), quoted=True)
-                _timing_tables(writer, timing, STATE_POINTS)
+                _timing_tables(writer, timing)
                 writer.close()
-                if all(energy_output(cell, transition) == output for transition in pair):
-                    energies.append((state, {edge: tables.energy(by_output_edge[edge], STATE_POINTS)
-                                             for edge in ("rise", "fall")}))
 
             writer.open("timing")
             writer.attribute("related_pin", pin, quoted=True)
             writer.attribute("timing_sense", sense(edges))
             writer.attribute("timing_type", "combinational")
-            _timing_tables(writer, tables.greatest_tables(output, pin), ALL_POINTS)
+            _timing_tables(writer, tables.greatest_tables(output, pin))
             writer.close()
 
             for state, energy in energies:
+                if not state:
+                    continue
                 writer.open("internal_power")
                 writer.attribute("related_pin", pin, quoted=True)
                 writer.attribute("when", liberty.when(state), quoted=True)
@@ -759,10 +839,14 @@ def write_cell(writer, tables):
                 writer.open("internal_power")
                 writer.attribute("related_pin", pin, quoted=True)
                 _energy_tables(writer, {edge: {point: sum(energy[edge][point] for _, energy in energies) / len(energies)
-                                               for point in STATE_POINTS} for edge in ("rise", "fall")})
+                                               for point in POINTS} for edge in ("rise", "fall")})
                 writer.close()
         writer.close()
     writer.close()
+
+
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA", "leakage_power_unit": "1pW",
+         "pulling_resistance_unit": "1kohm"}
 
 
 def write_library(library, corner, version):
@@ -773,11 +857,8 @@ def write_library(library, corner, version):
     name = f"qugdi_{corner.name}"
     writer.open("library", name)
     writer.attribute("delay_model", "table_lookup")
-    writer.attribute("time_unit", "1ns", quoted=True)
-    writer.attribute("voltage_unit", "1V", quoted=True)
-    writer.attribute("current_unit", "1uA", quoted=True)
-    writer.attribute("leakage_power_unit", "1pW", quoted=True)
-    writer.attribute("pulling_resistance_unit", "1kohm", quoted=True)
+    for unit, value in UNITS.items():
+        writer.attribute(unit, value, quoted=True)
     writer.line("capacitive_load_unit (1, pf);")
     for key, value in THRESHOLDS.items():
         writer.attribute(key, value)
@@ -800,15 +881,13 @@ def write_library(library, corner, version):
     writer.close()
     writer.table("normalized_driver_waveform", "driver_ramp", [[0, ramp_ns(slew)] for slew in SLEWS], SLEWS, (0, 1))
 
-    for name, variables, points in (("delay_7x7", ("input_net_transition", "total_output_net_capacitance"), ALL_POINTS),
-                                    ("delay_5x5", ("input_net_transition", "total_output_net_capacitance"), STATE_POINTS),
-                                    ("energy_5x5", ("input_transition_time", "total_output_net_capacitance"), STATE_POINTS)):
-        rows, columns = _indices(points)
-        writer.open("power_lut_template" if name.startswith("energy") else "lu_table_template", name)
-        writer.attribute("variable_1", variables[0])
-        writer.attribute("variable_2", variables[1])
-        writer.line(f'index_1 ("{liberty.row(SLEWS[row] for row in rows)}");')
-        writer.line(f'index_2 ("{liberty.row(LOADS[column] for column in columns)}");')
+    for name, kind, variable in (("delay_5x5", "lu_table_template", "input_net_transition"),
+                                 ("energy_5x5", "power_lut_template", "input_transition_time")):
+        writer.open(kind, name)
+        writer.attribute("variable_1", variable)
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line(f'index_1 ("{liberty.row(SLEWS)}");')
+        writer.line(f'index_2 ("{liberty.row(LOADS)}");')
         writer.close()
 
     for cell in library.cells:
@@ -832,7 +911,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/characterise")
     parser.add_argument("--workers", type=int, default=workers())
+    parser.add_argument("--centres", nargs=3, metavar=("CELL", "PIN", "OUTPUT"),
+                        help="an arc whose delays are simulated at the centre of every grid square")
+    parser.add_argument("--centre-corner", help="the corner of that arc")
     args = parser.parse_args(argv)
+    if bool(args.centres) != bool(args.centre_corner):
+        parser.error("--centres and --centre-corner go together")
 
     out = Path(args.out)
     try:
@@ -840,12 +924,14 @@ def main(argv=None):
         for corner in corners:
             (out / f"qugdi_{corner.name}.lib").unlink(missing_ok=True)
         cells = [read_cell(name, args.source, args.extracted, args.lef) for name in args.cells]
+        check_footprints(cells)
         version = ngspice_version()
         shutil.rmtree(args.work, ignore_errors=True)
         library = Library(cells, corners, args.work, args.workers)
         started = time.monotonic()
-        first, second = library.characterise()
+        library.characterise(args.centres and (*args.centres, args.centre_corner))
         texts = {corner: write_library(library, corner, version) for corner in corners}
+        found = args.centres and library.centre_misses(*args.centres, args.centre_corner)
     except (InputError, CharacteriseError) as error:
         print(f"qugdi.characterise: {error}", file=sys.stderr)
         return 1
@@ -855,10 +941,16 @@ def main(argv=None):
         (out / f"qugdi_{corner.name}.lib").write_text(text)
     minutes = (time.monotonic() - started) / 60
     seconds = library.seconds
-    print(f"characterised {len(cells)} cell(s) at {len(corners)} corner(s): {len(seconds)} tables "
-          f"({first} of {len(STATE_POINTS)} points, {second} of {len(ALL_POINTS) - len(STATE_POINTS)} more), "
+    tables = len(corners) * sum(len(transitions(cell)) for cell in cells)
+    print(f"characterised {len(cells)} cell(s) at {len(corners)} corner(s): {tables} tables of {len(POINTS)} points"
+          f"{f' and {len(seconds) - tables} of {len(centres(SLEWS, LOADS))} square centres' if found else ''}, "
           f"{library.runs} runs, {sum(seconds) / len(seconds):.1f} s a table on one worker, "
           f"{minutes:.1f} min on {args.workers} workers")
+    if found:
+        cell, pin, output = args.centres
+        print(f"worst miss between grid points of {cell} {pin} to {output} at {args.centre_corner}, "
+              f"{len(found)} square centres of {len({miss.table for miss in found})} delay tables, "
+              f"limit {CENTRE_MISS * 100:g} %: {worst(found)}")
     return 0
 
 

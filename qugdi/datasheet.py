@@ -10,7 +10,7 @@ import matplotlib
 from matplotlib.figure import Figure
 
 from qugdi import InputError, liberty, netlist
-from qugdi.characterise import LOADS, REFERENCE, SLEWS, read_size
+from qugdi.characterise import REFERENCE, read_size
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m qugdi.datasheet (make datasheet-sources)"
@@ -90,7 +90,7 @@ def number(group, key, path):
 
 def at_reference(group, library, path):
     """Entry of a table at the reference slew and load."""
-    return finite(liberty.entry(group, library, SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]], path), group, path)
+    return finite(liberty.entry(group, library, REFERENCE[0], REFERENCE[1], path), group, path)
 
 
 def finite(value, group, path):
@@ -166,7 +166,7 @@ def curves(corner, cell, source, output):
     if len(plain) != 1:
         raise InputError(f"{corner.path}:{pin.line}: pin {output} has {len(plain)} timing groups from {source} "
                          "without 'when', not one")
-    slew = SLEWS[REFERENCE[0]]
+    slew = REFERENCE[0]
     found = {}
     for kind in ("cell_rise", "cell_fall"):
         group = plain[0].one(kind, path=corner.path)
@@ -222,7 +222,7 @@ def femto(value):
 
 def plot(name, source, output, series):
     """Delay against load at the reference slew, a rising and a falling line for each corner."""
-    slew = SLEWS[REFERENCE[0]]
+    slew = REFERENCE[0]
     figure = Figure(figsize=(6.4, 4.0), layout="constrained")
     axes = figure.add_subplot()
     for index, (corner, found) in enumerate(series):
@@ -309,7 +309,7 @@ def datasheet(name, corners, lef, source):
                        f"{width} by {height} um. Its schematic {shown(cdl)} has {count['n']} NMOS and "
                        f"{count['p']} PMOS devices, {len(kinds)} in all.")
 
-    slew, load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
+    slew, load = REFERENCE[0], REFERENCE[1]
     lines += heading("Timing and power", "-")
     lines += paragraph(f"Each delay and energy below is the entry of a Liberty table at an input slew of "
                        f"{slew * 1e3:g} ps and a load of {load * 1e3:g} fF, the reference entry that the Verilog "

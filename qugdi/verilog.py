@@ -11,6 +11,9 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|^!~()])|(\S))")
 UNARY = ("~", "!")
 BINARY = ("&", "|", "^")
 
+# the key of function.toml that names the cell's Liberty footprint, beside the outputs
+FOOTPRINT = "footprint"
+
 # refuse deeper parentheses before Python's recursion limit turns them into a traceback
 NESTING = 100
 
@@ -114,7 +117,7 @@ def functions(name, cell_dir=None):
     outputs = [port for port in subcircuit.ports if subcircuit.directions[port] == "O"]
 
     for port in table:
-        if port not in outputs:
+        if port not in outputs and port != FOOTPRINT:
             raise InputError(f"{where(path, line_of(text, port))}: {port} is not an output of {name}, "
                              f"outputs are {', '.join(outputs)}")
     for output in outputs:
@@ -129,7 +132,7 @@ def functions(name, cell_dir=None):
 
 def delays(library, name, inputs, outputs, path):
     """Rise and fall delay of each path, from the arc without 'when' at the reference entry."""
-    from qugdi.characterise import LOADS, REFERENCE, SLEWS
+    from qugdi.characterise import REFERENCE
 
     cell = library.one("cell", name, path)
     found = []
@@ -144,8 +147,8 @@ def delays(library, name, inputs, outputs, path):
                 raise InputError(f"{path}:{arcs[1].line}: {name} {output} has two arcs from {related} without 'when'")
             values = []
             for kind in ("cell_rise", "cell_fall"):
-                values.append(liberty.entry(arcs[0].one(kind, path=path), library, SLEWS[REFERENCE[0]],
-                                            LOADS[REFERENCE[1]], path))
+                values.append(liberty.entry(arcs[0].one(kind, path=path), library, REFERENCE[0],
+                                            REFERENCE[1], path))
             found.append((related, output, values))
     return found
 

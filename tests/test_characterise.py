@@ -8,9 +8,10 @@ import subprocess
 import pytest
 
 from qugdi import InputError, characterise, liberty
-from qugdi.characterise import (ALL_POINTS, LOADS, SCREEN, SLEWS, Leakage, Library, Point, Spice,
-                                Transition, Unsettled, delay_and_slew, greatest, internal_energy, ramp_ns,
-                                run_leakage, run_table, screen, switching, transitions)
+from qugdi.characterise import (CENTRE_MISS, LOADS, POINTS, REFERENCE, SLEWS, CharacteriseError, Leakage,
+                                Library, Miss, Point, Spice, Transition, Unsettled, bilinear, centres,
+                                check_footprints, delay_and_slew, greatest, internal_energy, misses, ramp_ns,
+                                run_leakage, run_table, switching, transitions, worst)
 from tests.conftest import CELL, ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -108,39 +109,25 @@ def test_greatest_in_both_orders():
     assert greatest([("Y", y), ("X", x)], (1, 1)) == ("Y", 3.0)
 
 
-def test_screen_picks_the_slowest_at_the_screening_point():
-    other = (0, 0)
-    x = {SCREEN: 2.0, other: 1.0}
-    y = {SCREEN: 1.0, other: 2.0}
-    candidates = {("rise", "delay"): [("X", x), ("Y", y)], ("rise", "slew"): [("Y", y), ("X", x)],
-                  ("fall", "delay"): [("X", y), ("Y", x)], ("fall", "slew"): [("Y", x), ("X", y)]}
-    assert screen(candidates) == {("rise", "delay"): "X", ("rise", "slew"): "X",
-                                  ("fall", "delay"): "Y", ("fall", "slew"): "Y"}
-    assert screen(candidates, other) == {("rise", "delay"): "Y", ("rise", "slew"): "Y",
-                                         ("fall", "delay"): "X", ("fall", "slew"): "X"}
+def numbered(code, point):
+    """Delay and slew of the transition numbered code in counting order, the same at every point."""
+    return code, 50 - code
 
 
-def screening_row(code, point):
-    """In the screening row the delay is a transition's number in counting order and the slew 50 less
-    it, in other rows both are 100 less it."""
-    return (code, 50 - code) if point[0] == SCREEN[0] else (100 - code, 100 - code)
-
-
-def synthetic_library(cell, corner, work, delay_and_slew_ns=screening_row):
+def synthetic_library(cell, corner, work, delay_and_slew_ns=numbered, charge=lambda transition, point: 0.0):
     """Results in which each value names the transition that made it: delay and slew from a function
     of its number, the energy its number in pJ, and each leakage state's power its number in pW."""
     library = Library([cell], [corner], work, 1)
     for code, transition in enumerate(transitions(cell), 1):
         values = {}
-        for point in ALL_POINTS:
+        for point in POINTS:
             delay, slew = delay_and_slew_ns(code, point)
             timing = {output: (delay * 1e-9, slew * 1e-9) for output in switching(cell, transition)}
-            values[point] = Point(timing, code * 1e-12 / corner.vdd, 0.0, 1e-9, 2e-9, ())
+            values[point] = Point(timing, code * 1e-12 / corner.vdd, charge(transition, point), 1e-9, 2e-9, ())
         library.results[(corner.name, transition)] = values
     states = itertools.product((0, 1), repeat=len(cell.inputs))
     library.leakage[(corner.name, cell.name)] = {tuple(zip(cell.inputs, levels)): Leakage(code * 1e-12, 0.0)
                                                  for code, levels in enumerate(states, 1)}
-    library.picked[(corner.name, cell.name)] = library.picks(cell, corner)
     return library
 
 
@@ -163,10 +150,10 @@ def stub_adder(folder):
     return adder(extracted)
 
 
-def screened(group, kind, library):
-    """Value of a table at the screening point."""
+def at_reference(group, kind, library):
+    """Value of a table at the reference entry."""
     slews, loads, rows = liberty.table(group.one(kind), library)
-    return rows[slews.index(SLEWS[SCREEN[0]])][loads.index(LOADS[SCREEN[1]])]
+    return rows[slews.index(REFERENCE[0])][loads.index(REFERENCE[1])]
 
 
 def test_when_of_each_state_is_the_simulated_vector(tmp_path):
@@ -198,8 +185,8 @@ def test_when_of_each_state_is_the_simulated_vector(tmp_path):
             side = [name for name in cell.inputs if name != related]
             by_edge = {}
             for edge in ("rise", "fall"):
-                transition = every[round(screened(timing, f"cell_{edge}", read)) - 1]
-                assert screened(timing, f"{edge}_transition", read) == pytest.approx(
+                transition = every[round(at_reference(timing, f"cell_{edge}", read)) - 1]
+                assert at_reference(timing, f"{edge}_transition", read) == pytest.approx(
                     50 - every.index(transition) - 1)
                 assert transition.pin == related and switching(cell, transition)[output] == edge
                 by_edge[edge] = transition
@@ -218,7 +205,7 @@ def test_when_of_each_state_is_the_simulated_vector(tmp_path):
             related = power.attributes["related_pin"]
             side = [name for name in cell.inputs if name != related]
             for edge in ("rise", "fall"):
-                transition = every[round(screened(power, f"{edge}_power", read)) - 1]
+                transition = every[round(at_reference(power, f"{edge}_power", read)) - 1]
                 assert transition.pin == related and switching(cell, transition)[output] == edge
                 assert states_where(power.attributes["when"], side) == [transition.state]
                 counted.append(transition)
@@ -227,66 +214,48 @@ def test_when_of_each_state_is_the_simulated_vector(tmp_path):
     assert sorted(counted, key=every.index) == every
 
 
-def test_arc_without_when_takes_the_greatest_picked_state(tmp_path):
+# the first state listed is the greatest at even points of the grid and the last at odd ones, so
+# either order of the states is tried
+def alternating(code, point):
+    index = POINTS.index(point)
+    return (code, 100 - code) if index % 2 else (100 - code, code)
+
+
+def test_arc_without_when_takes_the_greatest_state_at_every_entry(tmp_path):
     cell, corner = stub_adder(tmp_path), typical()
     every = transitions(cell)
-    library = synthetic_library(cell, corner, tmp_path / "work")
-
-    # the delay pick is the last state listed and the slew pick the first, for each arc and edge;
-    # elsewhere both would pick the first
-    expected = set()
-    for output in cell.outputs:
-        for pin in cell.inputs:
-            for edge in ("rise", "fall"):
-                arc = [transition for transition in every
-                       if transition.pin == pin and switching(cell, transition).get(output) == edge]
-                expected |= {arc[0], arc[-1]}
-    assert set(library.picked[(corner.name, cell.name)]) == expected
-
-    # the last state listed has the greatest delay in the screening row, the first elsewhere
+    library = synthetic_library(cell, corner, tmp_path / "work", alternating)
     (tmp_path / "qugdi.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
     read = liberty.read(tmp_path / "qugdi.lib")
+
+    checked = 0
     for output in cell.outputs:
         pin_group = read.one("cell", CELL).one("pin", output)
         for timing in pin_group.find("timing"):
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                slews, loads, rows = liberty.table(timing.one(kind), read)
+                assert (tuple(slews), tuple(loads)) == (SLEWS, LOADS), kind
             if "when" in timing.attributes:
                 continue
             pin = timing.attributes["related_pin"]
             for edge in ("rise", "fall"):
                 codes = [every.index(transition) + 1 for transition in every
                          if transition.pin == pin and switching(cell, transition).get(output) == edge]
-                slews, loads, delays = liberty.table(timing.one(f"cell_{edge}"), read)
-                slew_rows = liberty.table(timing.one(f"{edge}_transition"), read)[2]
-                assert (len(slews), len(loads)) == (7, 7)
-                for row in range(7):
-                    if row == SCREEN[0]:
-                        assert delays[row] == [max(codes)] * 7, (output, pin, edge, row)
-                        assert slew_rows[row] == [50 - min(codes)] * 7, (output, pin, edge, row)
-                    else:
-                        assert delays[row] == [100 - min(codes)] * 7, (output, pin, edge, row)
-                        assert slew_rows[row] == [100 - min(codes)] * 7, (output, pin, edge, row)
+                assert len(codes) > 1
+                delays = liberty.table(timing.one(f"cell_{edge}"), read)[2]
+                slews = liberty.table(timing.one(f"{edge}_transition"), read)[2]
+                for point in POINTS:
+                    delay, slew = (max(alternating(code, point)[index] for code in codes) for index in (0, 1))
+                    row, column = SLEWS.index(point[0]), LOADS.index(point[1])
+                    assert delays[row][column] == delay, (output, pin, edge, point)
+                    assert slews[row][column] == slew, (output, pin, edge, point)
+                    checked += 1
+    assert checked == 2 * 3 * 2 * len(POINTS)
 
 
-def test_arc_without_when_bounds_every_state_at_the_state_points(tmp_path):
-    cell, corner = stub_adder(tmp_path), typical()
-    every = transitions(cell)
-    fastest = (0, 0)
-
-    # A rising with B and CI low is no arc's pick at the screening point, but the slowest at the fastest point
-    slow = Transition(CELL, "A", (("B", 0), ("CI", 0)), "rise")
-    code = every.index(slow) + 1
-    library = synthetic_library(cell, corner, tmp_path / "work", lambda number, point:
-                                (500, 500) if (number, point) == (code, fastest) else (number, number))
-    assert slow not in library.picked[(corner.name, cell.name)]
-
-    (tmp_path / "qugdi.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
-    read = liberty.read(tmp_path / "qugdi.lib")
-    timing = [group for group in read.one("cell", CELL).one("pin", "S").find("timing")
-              if group.attributes["related_pin"] == "A" and "when" not in group.attributes]
-    assert len(timing) == 1
-    for kind in ("cell_rise", "rise_transition"):
-        slews, loads, rows = liberty.table(timing[0].one(kind), read)
-        assert rows[slews.index(SLEWS[fastest[0]])][loads.index(LOADS[fastest[1]])] == 500, kind
+def test_grid_holds_the_reference_entry():
+    assert REFERENCE in POINTS
+    assert list(SLEWS) == sorted(set(SLEWS)) and list(LOADS) == sorted(set(LOADS))
 
 
 def run_main(folder, extracted):
@@ -358,7 +327,7 @@ def test_internal_energy_by_hand():
 
 def test_supply_energy_into_a_large_load(tmp_path, extracted):
     cell, corner = adder(extracted), typical()
-    point = (SCREEN[0], len(LOADS) - 1)
+    point = (SLEWS[2], LOADS[-1])
     load = LOADS[-1] * 1e-12
     spice = Spice(tmp_path / "worker0")
     try:
@@ -426,7 +395,7 @@ def test_input_charge_against_admittance(tmp_path, extracted):
     spice = Spice(tmp_path / "worker0")
     try:
         found = {edge: run_table(spice, cell, corner, Transition(CELL, "A", tuple(side.items()), edge),
-                                 [SCREEN])[SCREEN].input_charge for edge in ("rise", "fall")}
+                                 [REFERENCE])[REFERENCE].input_charge for edge in ("rise", "fall")}
     finally:
         spice.close()
     folder = tmp_path / "admittance"
@@ -499,3 +468,267 @@ def test_evaluate_against_truth_table(expression, table):
     pins = ("A", "B", "CI") if "CI" in expression else ("A", "B", "C")
     found = tuple(liberty.evaluate(tree, dict(zip(pins, levels))) for levels in itertools.product((0, 1), repeat=3))
     assert found == table
+
+
+def test_capacitance_is_the_mean_of_the_pins_own_edge(tmp_path):
+    cell, corner = stub_adder(tmp_path), typical()
+    every = transitions(cell)
+    pins = {pin: index for index, pin in enumerate(cell.inputs, 1)}
+
+    # charge in fC at the reference entry: the pin's number times 10, the state's number within the pin's
+    # edge added, falls drawn back and twice as large, and three times as much at every other entry; then
+    # the same with the pins' numbers in the other order
+    for order in (1, -1):
+        def charge(transition, point=REFERENCE):
+            own = [other for other in every if other.pin == transition.pin and other.edge == transition.edge]
+            size = (10 * pins[transition.pin] * order % 40 + own.index(transition)) * (1 if point == REFERENCE else 3)
+            return (size if transition.edge == "rise" else -2 * size) * 1e-15
+
+        library = synthetic_library(cell, corner, tmp_path / f"work{order}", charge=charge)
+        (tmp_path / "qugdi.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
+        group = liberty.read(tmp_path / "qugdi.lib").one("cell", CELL)
+        for pin in cell.inputs:
+            found = {}
+            for edge in ("rise", "fall"):
+                charges = [abs(charge(transition)) for transition in every
+                           if transition.pin == pin and transition.edge == edge]
+                found[edge] = sum(charges) / len(charges) / corner.vdd * 1e12
+            attributes = group.one("pin", pin).attributes
+            assert float(attributes["rise_capacitance"]) == pytest.approx(found["rise"], rel=1e-5), (order, pin)
+            assert float(attributes["fall_capacitance"]) == pytest.approx(found["fall"], rel=1e-5), (order, pin)
+            assert float(attributes["capacitance"]) == pytest.approx((found["rise"] + found["fall"]) / 2, rel=1e-5)
+
+
+def test_units_are_quoted(tmp_path):
+    cell, corner = stub_adder(tmp_path), typical()
+    text = characterise.write_library(synthetic_library(cell, corner, tmp_path / "work"), corner, "ngspice-test")
+    for unit, value in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1uA"),
+                        ("leakage_power_unit", "1pW"), ("pulling_resistance_unit", "1kohm")):
+        assert f'  {unit} : "{value}";\n' in text, unit
+
+
+def test_footprint_is_written(tmp_path):
+    cell, corner = stub_adder(tmp_path), typical()
+    (tmp_path / "qugdi.lib").write_text(characterise.write_library(synthetic_library(cell, corner, tmp_path / "work"),
+                                                                   corner, "ngspice-test"))
+    group = liberty.read(tmp_path / "qugdi.lib").one("cell", CELL)
+    assert group.attributes["cell_footprint"] == "fa"
+
+
+def case_inverter(tmp_path, footprint='footprint = "inv"'):
+    """The one-input case cell with its schematic as the extracted netlist, under tmp_path."""
+    source = tmp_path / "cells"
+    shutil.copytree(CASES / "qugdi_case_inv1", source / "qugdi_case_inv1")
+    function = source / "qugdi_case_inv1" / "function.toml"
+    function.write_text(function.read_text().replace('footprint = "inv"', footprint))
+    extracted = tmp_path / "extracted"
+    extracted.mkdir(exist_ok=True)
+    shutil.copy(CASES / "characterise_inv1.spice", extracted / "qugdi_case_inv1.spice")
+    return characterise.read_cell("qugdi_case_inv1", source, extracted, CASES / "characterise_inv1.lef")
+
+
+def test_cells_of_one_footprint_share_their_function(tmp_path):
+    inverter, adder_cell = case_inverter(tmp_path / "inverter"), stub_adder(tmp_path)
+    check_footprints([inverter, adder_cell])
+
+    # the same footprint on another function fails in either order
+    other = case_inverter(tmp_path / "other", footprint='footprint = "fa"')
+    for cells in ([adder_cell, other], [other, adder_cell]):
+        with pytest.raises(InputError, match="share the footprint fa but differ"):
+            check_footprints(cells)
+    check_footprints([inverter, case_inverter(tmp_path / "again")])
+
+
+@pytest.mark.parametrize("footprint", ["", 'footprint = "two words"', "footprint = 3"],
+                         ids=["missing", "two_words", "number"])
+def test_garbled_footprint_fails(tmp_path, footprint):
+    with pytest.raises(InputError, match="function.toml: footprint must name"):
+        case_inverter(tmp_path, footprint)
+
+
+def test_one_input_cell_has_no_state_arc(tmp_path):
+    cell = case_inverter(tmp_path)
+    corner = typical()
+    assert [transition.state for transition in transitions(cell)] == [(), ()]
+    library = Library([cell], [corner], tmp_path / "work", 2)
+    library.characterise()
+    (tmp_path / "inverter.lib").write_text(characterise.write_library(library, corner, "ngspice-test"))
+    text = (tmp_path / "inverter.lib").read_text()
+    group = liberty.read(tmp_path / "inverter.lib").one("cell", "qugdi_case_inv1")
+
+    timing = group.one("pin", "Y").one("timing")
+    assert "when" not in timing.attributes and "sdf_cond" not in timing.attributes
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    power = group.one("pin", "Y").one("internal_power")
+    assert "when" not in power.attributes
+    assert 'when : ""' not in text and 'sdf_cond : ""' not in text
+
+    # an inverter's fall is faster than its rise at the reference entry, with a P twice as weak per width
+    rise, fall = (at_reference(timing, kind, liberty.read(tmp_path / "inverter.lib")) for kind in ("cell_rise", "cell_fall"))
+    assert 0.005 < fall < rise < 0.1, (rise, fall)
+    assert sorted(leakage.attributes["when"] for leakage in group.find("leakage_power")) == ["!A", "A"]
+
+
+def test_centres_of_a_small_grid():
+    assert centres((1, 2, 4), (10, 30)) == [(1.5, 20), (3, 20)]
+
+
+def test_bilinear_by_hand():
+    values = {(1, 10): 100, (1, 30): 140, (3, 10): 200, (3, 30): 300}
+    assert bilinear(values, (1, 3), (10, 30), 1, 10) == 100
+    assert bilinear(values, (1, 3), (10, 30), 3, 30) == 300
+
+    # a quarter across in slew and three quarters up in load:
+    # 0.75 * 0.25 * 100 + 0.75 * 0.75 * 140 + 0.25 * 0.25 * 200 + 0.25 * 0.75 * 300 = 166.25
+    assert bilinear(values, (1, 3), (10, 30), 1.5, 25) == pytest.approx(166.25)
+    with pytest.raises(ValueError, match="lies outside"):
+        bilinear(values, (1, 3), (10, 30), 4, 20)
+
+
+def test_misses_against_hand_values():
+    grid = {"flat": {(1, 10): 1.0, (1, 30): 1.0, (3, 10): 1.0, (3, 30): 1.0},
+            "sloped": {(1, 10): 1.0, (1, 30): 2.0, (3, 10): 3.0, (3, 30): 4.0}}
+    simulated = {"flat": {(2, 20): 1.05}, "sloped": {(2, 20): 2.0}}
+    found = misses(grid, simulated, (1, 3), (10, 30))
+    shares = {miss.table: miss.share for miss in found}
+
+    # the flat table reads 1.0 where ngspice gives 1.05, the sloped one 2.5 where ngspice gives 2.0
+    assert shares == pytest.approx({"flat": 0.05 / 1.05, "sloped": 0.25})
+    assert worst(found).table == "sloped"
+    assert worst(found[::-1]).table == "sloped"
+
+
+def test_worst_miss_in_both_orders_and_a_tie():
+    low = Miss(0.049, "low", (1, 1), 1.0, 1.0)
+    high = Miss(0.051, "high", (1, 1), 1.0, 1.0)
+    assert worst([low, high]) is high and worst([high, low]) is high
+    twin = Miss(0.051, "twin", (1, 1), 1.0, 1.0)
+    assert worst([high, twin]) is high and worst([twin, high]) is twin
+
+
+@pytest.mark.parametrize("simulated, message", [
+    ({}, "no ngspice value"),
+    ({"flat": {}}, "no square centre"),
+    ({"flat": {(2, 20): 0.0}}, "a delay of 0"),
+], ids=["table_missing", "no_centre", "zero_delay"])
+def test_misses_of_garbled_input_fail(simulated, message):
+    grid = {"flat": {(1, 10): 1.0, (1, 30): 1.0, (3, 10): 1.0, (3, 30): 1.0}}
+    with pytest.raises(CharacteriseError, match=message):
+        misses(grid, simulated, (1, 3), (10, 30))
+
+
+def test_grid_point_missing_fails():
+    grid = {"flat": {(1, 10): 1.0, (1, 30): 1.0, (3, 10): 1.0}}
+    with pytest.raises(CharacteriseError, match="no value at 3 ns, 30 pF"):
+        misses(grid, {"flat": {(2, 20): 1.0}}, (1, 3), (10, 30))
+
+
+def committed(corner):
+    path = ROOT / "lib" / f"qugdi_{corner}.lib"
+    return path, liberty.read(path)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "typ_0p80V_25C"])
+def test_committed_arcs_without_when_bound_every_state(corner):
+    path, library = committed(corner)
+    cell = library.one("cell", CELL, path)
+    compared = 0
+    for pin in cell.find("pin"):
+        timings = pin.find("timing")
+        for timing in timings:
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                slews, loads, _ = liberty.table(timing.one(kind, path=path), library, path)
+                assert (tuple(slews), tuple(loads)) == (SLEWS, LOADS), (pin.arguments, kind)
+        for plain in (timing for timing in timings if "when" not in timing.attributes):
+            related = plain.attributes["related_pin"]
+            states = [timing for timing in timings
+                      if timing.attributes["related_pin"] == related and "when" in timing.attributes]
+            assert states, (pin.arguments, related)
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                bound = liberty.table(plain.one(kind, path=path), library, path)[2]
+                for state in states:
+                    rows = liberty.table(state.one(kind, path=path), library, path)[2]
+                    for row, bound_row in zip(rows, bound):
+                        assert all(value <= greatest for value, greatest in zip(row, bound_row)), \
+                            (pin.arguments, related, state.attributes["when"], kind)
+                        compared += len(row)
+    assert compared == 4 * (3 * 4 + 3 * 2) * len(POINTS)
+
+
+# the square whose centre missed most in make lib's run of the new grid
+SQUARE = (0.19, 0.00175)
+
+
+def test_interpolation_at_one_square_centre(tmp_path, extracted):
+    assert SQUARE in centres(SLEWS, LOADS)
+    path, library = committed(TYPICAL)
+    pin = library.one("cell", CELL, path).one("pin", "CO", path)
+    cell, corner = adder(extracted), typical()
+    grid, simulated = {}, {}
+    spice = Spice(tmp_path / "worker0")
+    try:
+        for timing in pin.find("timing"):
+            if timing.attributes["related_pin"] != "CI" or "when" not in timing.attributes:
+                continue
+            state = states_where(timing.attributes["when"], ["A", "B"])
+            assert len(state) == 1
+            for edge in ("rise", "fall"):
+                name = f"cell_{edge} with {timing.attributes['when']}"
+                slews, loads, rows = liberty.table(timing.one(f"cell_{edge}", path=path), library, path)
+                grid[name] = {(slew, load): rows[row][column] * 1e-9
+                              for row, slew in enumerate(slews) for column, load in enumerate(loads)}
+                transition = Transition(CELL, "CI", state[0], edge)
+                assert switching(cell, transition) == {"CO": edge, "S": "fall" if edge == "rise" else "rise"}
+                simulated[name] = {SQUARE: run_table(spice, cell, corner, transition, [SQUARE])[SQUARE]
+                                   .timing["CO"][0]}
+    finally:
+        spice.close()
+    found = misses(grid, simulated, SLEWS, LOADS)
+    assert len(found) == 4
+    assert worst(found).share <= CENTRE_MISS, worst(found)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first_greater", "last_greater"])
+def test_centre_misses_of_the_arc_without_when_take_the_greatest_state(tmp_path, order):
+    cell, corner = stub_adder(tmp_path), typical()
+    every = transitions(cell)
+    library = synthetic_library(cell, corner, tmp_path / "work")
+    arc = [transition for transition in every if transition.pin == "CI" and "CO" in switching(cell, transition)]
+    assert len(arc) == 4
+
+    # ngspice at every centre: 10 ps more than the table for the first state, 20 ps for the last, or
+    # the other way round
+    for index, transition in enumerate(arc):
+        code = every.index(transition) + 1
+        extra = 10 + 10 * (index // 2 if order == 1 else 1 - index // 2)
+        library.centres[(corner.name, transition)] = {
+            centre: Point({"CO": ((code + extra) * 1e-9, 0.0)}, 0.0, 0.0, 0.0, 0.0, ())
+            for centre in centres(SLEWS, LOADS)}
+    found = library.centre_misses(CELL, "CI", "CO", corner.name)
+    assert len(found) == 6 * len(centres(SLEWS, LOADS))
+    for edge in ("rise", "fall"):
+        codes = [every.index(transition) + 1 for transition in arc if switching(cell, transition)["CO"] == edge]
+        extras = [10 + 10 * (index if order == 1 else 1 - index) for index in range(2)]
+        plain = [miss for miss in found if miss.table == f"cell_{edge} without when"]
+        assert len(plain) == len(centres(SLEWS, LOADS))
+        for miss in plain:
+            assert miss.interpolated == pytest.approx(max(codes) * 1e-9)
+            assert miss.simulated == pytest.approx(max(code + extra for code, extra in zip(codes, extras)) * 1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worst_last", "worst_first"])
+def test_make_lib_prints_the_worst_miss(tmp_path, capsys, monkeypatch, order):
+    low = Miss(0.01, "cell_rise with nothing", (0.19, 0.00175), 1e-10, 1e-10)
+    high = Miss(0.03, "cell_fall with nothing", (0.5, 0.02), 2e-10, 2e-10)
+    monkeypatch.setattr(Library, "centre_misses", lambda *arguments: [low, high][::order])
+    case_inverter(tmp_path)
+    status = characterise.main(["qugdi_case_inv1", "--corner", TYPICAL, "--limits", str(LIMITS),
+                                "--source", str(tmp_path / "cells"), "--extracted", str(tmp_path / "extracted"),
+                                "--lef", str(CASES / "characterise_inv1.lef"), "--out", str(tmp_path / "lib"),
+                                "--work", str(tmp_path / "work"), "--workers", "2",
+                                "--centres", "qugdi_case_inv1", "A", "Y", "--centre-corner", TYPICAL])
+    assert status == 0
+    said = capsys.readouterr().out
+    assert "and 2 of 16 square centres" in said, said
+    assert "qugdi_case_inv1 A to Y at typ_1p20V_25C, 2 square centres of 2 delay tables, limit 5 %: " \
+        "3.00 % (cell_fall with nothing, 0.5 ns, 0.02 pF" in said, said

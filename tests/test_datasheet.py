@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from qugdi import datasheet, liberty
-from qugdi.characterise import LOADS, REFERENCE, SLEWS
+from qugdi.characterise import REFERENCE
 from tests.conftest import CELL, ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -88,7 +88,7 @@ def test_quoted_figures_are_the_liberty_entries_at_reference(case):
     pin = library.one("cell", CASE_CELL).one("pin", "Y")
     timing = [group for group in pin.find("timing") if group.attributes.get("when") == "!B"][0]
     index_1, index_2, rows = liberty.table(timing.one("cell_rise"), library, path)
-    assert rows[index_1.index(SLEWS[REFERENCE[0]])][index_2.index(LOADS[REFERENCE[1]])] == 0.1234
+    assert rows[index_1.index(REFERENCE[0])][index_2.index(REFERENCE[1])] == 0.1234
 
     text = written(case)
     assert row(section(text, "typ_1p20V_25C"), "A to Y", "rise")[:2] == ["``!B``", "123.4"]
@@ -214,7 +214,7 @@ def test_datasheet_of_the_28t_cell(tmp_path):
     for timing in pin.find("timing"):
         if timing.attributes.get("related_pin") == "CI" and "when" in timing.attributes:
             index_1, index_2, rows = liberty.table(timing.one("cell_rise"), library, paths[0])
-            entry = rows[index_1.index(SLEWS[REFERENCE[0]])][index_2.index(LOADS[REFERENCE[1]])]
+            entry = rows[index_1.index(REFERENCE[0])][index_2.index(REFERENCE[1])]
             delays[timing.attributes["when"]] = entry
     slowest = max(delays, key=delays.get)
     quoted = row(section(text, BUILT_CORNERS[0]), "CI to CO", "rise")[:2]
