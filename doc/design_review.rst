@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The plan of qugdi had three reviews. The first found the ten faults below, and the architecture
+The plan of qugdi had four reviews. The first found the ten faults below, and the architecture
 was changed for each. The second, on the changed plan, found five more cases. The third, after
 the first cell was drawn, found five faults in the plan as it changed then (findings 11 to 15 of
-the design review of the qugdi architecture, section Third review). This page gives each case in
+the design review of the qugdi architecture, section Third review). The fourth, after the
+characteriser and the toggle bench, found five more (findings 16 to 20, section Fourth review) and
+named three things it did not check. This page gives each case in
 short, its fix and what covers it in the project as it stands. The covered-by column names only a
 test or a run that exists. A part that is not built yet says so there, and its row in
 ``signoff/pending`` carries the rule it must follow.
@@ -146,10 +148,11 @@ Second review
      - Liberty holding only the slowest side state makes hold checks optimistic.
      - high
      - Each side state becomes an arc with its own 'when', and the default arc takes the
-       greatest value at each grid point.
+       greatest value of every state at every entry.
      - Sign-off arcs, which checks that a delay is that of the slowest side state its 'when'
        allows, at all three corners. ``tests/test_characterise.py`` holds the pick of the
-       greatest state with unequal values in both orders and the 'when' of each state.
+       greatest state with unequal values in both orders, the 'when' of each state, and the
+       committed Liberty's arcs without 'when' against every state at every entry.
    * - 5
      - The toggle bench in one propagate state measures one of two different carry paths of
        the GDI adder.
@@ -192,12 +195,14 @@ Third review
    * - 12
      - Per-state Liberty tables on a 7 by 7 grid broke the characterisation time.
      - high
-     - Per-state tables on a 5 by 5 grid, the arc without 'when' on 7 by 7 from the states
-       slowest at one screening point, one run for the S and CO tables of a transition.
+     - First per-state tables on a 5 by 5 grid and the arc without 'when' on 7 by 7 from the
+       states slowest at one screening point. Since finding 16, every table on one 5 by 5 grid.
+       One run gives the S and CO tables of a transition.
      - ``make lib`` prints its run count and minutes. For qugdi_fa_cmos28_1 at three corners it
        ran 116 tables and 2,856 runs (72 tables of 25 points, 44 of the 24 further points) in
        4.3 minutes on 2 cores, held to them with ``taskset``, against a share of 15 minutes.
-       The other adders are not built, so the whole library's time is not measured.
+       The grid of finding 16 takes fewer runs (under finding 16). The other adders are not
+       built, so the whole library's time is not measured.
    * - 13
      - One router patch could not fail both drc and lvs.
      - medium
@@ -231,3 +236,79 @@ Third review
        rows with those figures until the carry-first resizing.
        ``tests/test_benches.py::test_carry_balance_of_the_extracted_cell`` still bounds the
        single-bit rise against fall at 1.2 V.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 16
+     - Every state on a 7 by 7 grid broke the characterisation time, and screening the states
+       at one point left the arc without 'when' below a state that was slower elsewhere.
+     - high
+     - Every transition on one 5 by 5 grid, every timing table on it, and the arc without
+       'when' the greatest of every state at every entry. The grid's points are spaced so that
+       the delay at the centre of each grid square of the 28T's CI to CO arc at the typical
+       corner lies within 5 % of ngspice.
+     - ``make lib`` prints its tables, runs and minutes and the worst miss at the square
+       centres: 3.04 %, against 5.96 % on the first 5 by 5 points. It ran 72 tables of 25
+       points and 4 of 16 square centres, 1,864 runs, in 1.6 minutes on 2 cores held with
+       ``taskset`` (2,856 runs and 2.7 minutes before, on the same cores). A probe run once on
+       the first characteriser, every state on its whole 7 by 7 grid, found its arc without
+       'when' below a state at 86 entries of the three corners, by 3.86 % at most (CO from CI,
+       ``cell_fall``, state ``!A&B``, 0.03 ns, 0.5 fF, typical). The tests of
+       ``tests/test_characterise.py`` hold the greatest state at every entry, in both orders,
+       on a synthetic library and on the committed Liberty, and simulate one square centre
+       again. The restoring GDI adder's first window waits for that cell.
+   * - 17
+     - Building every block in CI broke the blocks' time.
+     - high
+     - ``make`` and CI build only the samplers, and ``make blocks`` and ``make study`` the
+       RCA16 blocks. Rows ``plan:block:sampler`` and the ``plan:block:rca16_*`` rows.
+     - not built yet
+   * - 18
+     - One study configuration could not hold every RCA16, since sign-off runs logic on each at
+       every corner and rca16_gdi14 does not ripple at 0.8 V.
+     - medium
+     - rca16_gdi14 in a study configuration of the 1.2 V-only cells, each RCA16 with its own
+       ``step_ns``. Rows ``plan:block:rca16_*``.
+     - not built yet
+   * - 19
+     - The toggle bench had no result for a chain that never ripples.
+     - medium
+     - After one bounded run such a chain prints a rate of 0 with a flag, its delays and skew
+       in the bench's ``may_fail``.
+     - not built yet; the bench still exits with 1 on such a chain (README, section Toggle
+       bench)
+   * - 20
+     - A lock of one limits file would break the other configurations.
+     - medium
+     - Every configuration includes a limits file of its own name, and a lock holds all of
+       them. ``signoff/qugdi_study.toml`` includes ``signoff/qugdi_study.limits.toml``.
+     - ``signoff validate`` of each configuration and the sign-off runs. No lock exists yet.
+
+The three things that review did not check, and where they stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - where it stands
+   * - Without a ``cell_footprint`` the platform's resizer would not swap our adders.
+     - Every cell's Liberty has the ``cell_footprint`` of its ``function.toml``, ``fa`` for the
+       full adders. The characteriser refuses two cells of one footprint with different pins or
+       functions (``tests/test_characterise.py``). No block has been resized with it yet.
+   * - The LEF gave no antenna areas, so a router could not protect our inputs.
+     - ``ANTENNAGATEAREA`` on every input and ``ANTENNADIFFAREA`` on every output, from the
+       drawn layout by connectivity. ``tests/test_lef.py`` compares A and CO of
+       qugdi_fa_cmos28_1 with a hand calculation from the plan's sizes and the rule table.
+   * - How LVS of a routed block treats the decap cells that ORFS leaves out of its netlist.
+     - not built yet; the block issue finds it.

@@ -118,26 +118,34 @@ supply and slews from 20 to 80 %, and the ramp lasts the slew divided by 0.6. Th
 states the thresholds and gives the ramp as its `normalized_driver_waveform`, and the runs take
 both from the same table of the characteriser, so sign-off simulates the same edge again.
 
+Every single-input transition that moves an output is run on one 5 by 5 grid of input slew and
+load, and every timing and energy table is on that grid. One run gives the table of each output
+that the transition moves, so the S and CO tables of a transition come together.
+
 | axis | values |
 |---|---|
-| input slew (ns) | 0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.6 |
-| load (pF) | 0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08 |
+| input slew (ns) | 0.01, 0.08, 0.3, 0.7, 1.6 |
+| load (pF) | 0.0005, 0.003, 0.01, 0.03, 0.08 |
 
-Every single-input transition that moves an output is run on a 5 by 5 grid, the first, third,
-fourth, sixth and seventh values of each axis. One run gives the table of each output that the
-transition moves, so the S and CO tables of a transition come together. Each side state is an arc
-of its own, with the state as its `when`. The arc without `when` is a 7 by 7 table. For each of its
-four tables the characteriser picks the state that is slowest at 0.2 ns and 0.01 pF, runs the
-picked transitions on the rest of the grid, and keeps the greatest value at every entry, so that
-setup checks see the slow states and hold checks the per-state arcs. At the points of the 5 by 5
-grid that value is the greatest of every state. Between them it is the greatest of the picked
-states only, so a state that is slower there but not at the screening point is missed.
+Each side state is an arc of its own, with the state as its `when` and `sdf_cond`. The arc without
+`when` holds the greatest value of every state at every entry, so that a tool that ignores `when`
+sees the slowest state and hold checks can take the per-state arcs. A pin with no side input, as in
+a one-input cell, has only the arc without `when`, and no state groups for its timing or energy.
+
+The grid is spaced so that a tool interpolating between its points stays close to ngspice. With
+`--centres`, `make lib` also runs the transitions of the 28T cell's CI to CO arc at the typical
+corner at the centre of every grid square, and prints the worst miss of an interpolated delay
+against ngspice over each state's table and the arc without `when`. The limit is 5 %. The first 5
+by 5 tables, with slews of 0.01, 0.08, 0.2, 0.8 and 1.6 ns and loads of 0.0005, 0.005, 0.01, 0.04
+and 0.08 pF, missed by 5.96 % at 0.5 ns and 2.75 fF. The present grid misses by at most 3.04 %
+(`cell_rise` with `!A&B` at 0.19 ns and 1.75 fF, `make lib` of this commit).
+`tests/test_characterise.py` simulates that square's centre again against the committed Liberty.
 
 | figure | how it is measured |
 |---|---|
 | internal energy | energy from VDD over the run, less leakage and less C V^2 of the load of each output that rises, in `internal_power` of one output for each state and as the mean of the states without `when` |
 | leakage | static power from every source, VDD and the inputs held high, for each input state, and their mean |
-| input capacitance | charge drawn from the input's source over the swing, at 0.2 ns and 0.01 pF, mean of the side states |
+| input capacitance | charge drawn from the input's source over the swing, at 0.08 ns and 0.01 pF, the mean of the pin's own transitions of each edge over its side states |
 
 A transition's energy sits in the tables of one output only, the one that its input moves most
 often (S in the full adder), so that a power tool that adds the tables of every output that moves
@@ -150,9 +158,14 @@ outputs have not settled within 2 % of the rail is run again with a window twice
 five times, and then stops the characterisation. A missing or garbled netlist and any ngspice
 error stop it too, and no Liberty is written. `make lib` prints the tables, runs and minutes.
 
+Each cell's `cell_footprint` is the `footprint` of its `function.toml`. Every full adder of the
+library has the footprint `fa`, so that a tool which swaps cells of equal footprint, as the ORFS
+platform does, may swap one adder for another or for a later drive. The characteriser refuses two
+cells of one footprint whose pins or functions differ.
+
 The specify block of `verilog/qugdi.v` gives, for each input and output, the rise and fall delay
 (`cell_rise`, `cell_fall`) of the arc without `when` of the typical Liberty at an input slew of
-0.08 ns and a load of 0.01 pF, the third slew and the fourth load of the grid. Since that arc holds
+0.08 ns and a load of 0.01 pF, the second slew and the third load of the grid. Since that arc holds
 the slowest state, these are the worst delays of the cell at that entry.
 
 ## Toggle bench
@@ -240,7 +253,8 @@ signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pen
 |---|---|
 | `signoff/qugdi.limits.toml` | the specification's part: kind, kit, the corners with their Liberty, and the spec rows |
 | `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, the toggle bench, rebuilt views and planted faults |
-| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the kit chain's toggle bench, as stretch rows |
+| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the library's cells and the kit chain's toggle bench |
+| `signoff/qugdi_study.limits.toml` | the study's specification: kind, kit, corners and the kit chain's stretch rows |
 | `signoff/pending` | every failing item, and every cell, view, corner, bench, block and fault not built yet |
 
 ## Layout generator
@@ -258,6 +272,21 @@ and no Metal2 lies over any rail, so a power grid may drop via stacks onto all t
 
 Each half is routed as one channel: horizontal Metal2 trunks on the 0.42 um track grid, vertical
 Metal1 branches from the contact straps and gate pads. Signal pins are Metal2 trunks on that grid.
+
+The LEF gives each signal pin its antenna areas, taken from the drawn layout by connectivity and not
+from the netlist, so that a router can protect the inputs on long routes. An input gets
+`ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the GatPoly over Activ that its net reaches through
+Metal2, Via1, Metal1, Cont and GatPoly. An output gets `ANTENNADIFFAREA`, the Activ less GatPoly
+that its net reaches through Cont. Both are in um2 on the pin's layer, Metal2, to four decimals as
+in the kit's LEF. A signal pin that reaches no gate (an input) or no diffusion (an output) stops the
+LEF writer.
+
+| pin | antenna area of qugdi_fa_cmos28_1 | hand calculation |
+|---|---|---|
+| A, B | gate 0.988 um2 | four NMOS of 0.74 um and four PMOS of 1.16 um, L 0.13 um |
+| CI | gate 0.741 um2 | three NMOS of 0.74 um and three PMOS of 1.16 um, L 0.13 um |
+| CO | diffusion 0.7871 um2 | drains of MNCO (0.74 um) and MPCO (0.85 um), 0.495 um long |
+| S | diffusion 0.9405 um2 | drains of MNSO (0.74 um) and MPSO (1.16 um), 0.495 um long |
 
 | module | job |
 |---|---|
