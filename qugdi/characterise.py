@@ -661,19 +661,18 @@ class Library:
         cell, corner, found = self.arc(cell_name, pin, output, corner_name)
         grid, simulated = {}, {}
         for edge in ("rise", "fall"):
-            states = [transition for transition in found if switching(cell, transition)[output] == edge]
-            for transition in states:
-                name = f"cell_{edge} with {liberty.when(transition.state) or 'no side input'}"
+            states = {f"cell_{edge} with {liberty.when(transition.state) or 'no side input'}": transition
+                      for transition in found if switching(cell, transition)[output] == edge}
+            for name, transition in states.items():
                 grid[name] = {point: value.timing[output][0]
                               for point, value in self.results[(corner.name, transition)].items()}
                 simulated[name] = {point: value.timing[output][0]
                                    for point, value in self.centres[(corner.name, transition)].items()}
             if len(states) > 1:
-                name = f"cell_{edge} without when"
-                grid[name] = {point: max(grid[f"cell_{edge} with {liberty.when(state.state)}"][point]
-                                         for state in states) for point in POINTS}
-                simulated[name] = {centre: max(simulated[f"cell_{edge} with {liberty.when(state.state)}"][centre]
-                                               for state in states) for centre in centres(SLEWS, LOADS)}
+                grid[f"cell_{edge} without when"] = {point: max(grid[name][point] for name in states)
+                                                     for point in POINTS}
+                simulated[f"cell_{edge} without when"] = {centre: max(simulated[name][centre] for name in states)
+                                                          for centre in centres(SLEWS, LOADS)}
         return misses(grid, simulated, SLEWS, LOADS)
 
 
