@@ -659,6 +659,7 @@ class Library:
         """The delay tables of one arc, each state's and the one without 'when', against ngspice at
         the centre of every grid square."""
         cell, corner, found = self.arc(cell_name, pin, output, corner_name)
+        written = Tables(self, corner, cell).greatest_tables(output, pin)
         grid, simulated = {}, {}
         for edge in ("rise", "fall"):
             states = {f"cell_{edge} with {liberty.when(transition.state) or 'no side input'}": transition
@@ -669,8 +670,7 @@ class Library:
                 simulated[name] = {point: value.timing[output][0]
                                    for point, value in self.centres[(corner.name, transition)].items()}
             if len(states) > 1:
-                grid[f"cell_{edge} without when"] = {point: max(grid[name][point] for name in states)
-                                                     for point in POINTS}
+                grid[f"cell_{edge} without when"] = written[(edge, "delay")]
                 simulated[f"cell_{edge} without when"] = {centre: max(simulated[name][centre] for name in states)
                                                           for centre in centres(SLEWS, LOADS)}
         return misses(grid, simulated, SLEWS, LOADS)
