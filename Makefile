@@ -47,7 +47,7 @@ build/lef/qugdi.lef: $(GDS) qugdi/lef.py
 
 verilog: build/verilog/qugdi.v
 
-build/verilog/qugdi.v: build/lib/qugdi_$(TYPICAL).lib qugdi/__init__.py qugdi/verilog.py qugdi/liberty.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
+build/verilog/qugdi.v: build/lib/qugdi_$(TYPICAL).lib qugdi/__init__.py qugdi/verilog.py qugdi/function.py qugdi/liberty.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
 	$(RUN) -m qugdi.verilog $(CELLS) --liberty $< --out $@
 
 extract: $(EXTRACTED) $(KIT_EXTRACTED)
@@ -63,14 +63,14 @@ build/extracted/sg13g2_%.spice: | machine
 # interpolation between grid points on the fastest cell's carry arc
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) build/lef/qugdi.lef signoff/qugdi.limits.toml qugdi/__init__.py qugdi/characterise.py qugdi/liberty.py qugdi/verilog.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
+$(LIBS) &: $(EXTRACTED) build/lef/qugdi.lef signoff/qugdi.limits.toml qugdi/__init__.py qugdi/characterise.py qugdi/spice.py qugdi/function.py qugdi/liberty.py qugdi/lef.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/function.toml cells/$(cell)/$(cell).cdl) | $(READY)
 	@$(call TIMED,$(RUN) -m qugdi.characterise $(CELLS) $(CORNERS:%=--corner %) --out build/lib \
 		--centres $(FASTEST) CI CO --centre-corner $(TYPICAL),lib)
 
 # datasheets from the Liberty of every corner, committed by make datasheets
 datasheet-sources: $(DATASHEETS)
 
-$(DATASHEETS) &: $(LIBS) build/lef/qugdi.lef qugdi/datasheet.py qugdi/liberty.py qugdi/characterise.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(READY)
+$(DATASHEETS) &: $(LIBS) build/lef/qugdi.lef qugdi/datasheet.py qugdi/liberty.py qugdi/lef.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(READY)
 	$(RUN) -m qugdi.datasheet $(CELLS) $(CORNERS:%=--corner %) --lib build/lib --out build/datasheets
 
 datasheets: datasheet-sources

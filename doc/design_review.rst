@@ -285,8 +285,10 @@ Fourth review
      - medium
      - After one bounded run such a chain prints a rate of 0 with a flag, its delays and skew
        in the bench's ``may_fail``.
-     - not built yet; the bench still exits with 1 on such a chain (README, section Toggle
-       bench)
+     - ``tests/test_toggle.py::test_a_chain_that_does_not_ripple_reads_0`` and
+       ``test_a_chain_that_ripples_once_reads_0`` (exit 0, ``toggle_mhz = 0``, ``rippled = 0``,
+       no delay, skew or energy), and ``test_a_chain_slower_than_the_first_pulse_ripples`` (a chain
+       slower than the first half pulse is not taken for a stuck one).
    * - 20
      - A lock of one limits file would break the other configurations.
      - medium

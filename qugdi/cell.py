@@ -167,7 +167,7 @@ def build(name, cell_dir=None, rules=None):
     rules = rules or rule_table.load()
     template = templates.make(rules)
     subcircuit = netlist.read(cell_dir / f"{name}.cdl", name)
-    cell_plan = plan.read(cell_dir / "plan.toml", subcircuit)
+    cell_plan = plan.read(cell_dir / "plan.toml", subcircuit, len(template.tracks))
     for half in cell_plan.halves:
         for kind in ("n", "p"):
             for device_name in getattr(half, kind):

@@ -1,10 +1,8 @@
 import argparse
 import itertools
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -12,7 +10,9 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from qugdi import InputError, liberty, netlist, read_toml, verilog
+from qugdi import InputError, function, liberty, netlist, read_toml
+from qugdi.lef import read_size
+from qugdi.spice import MODELS, Spice, SpiceError, crossing, integral, ngspice_version, read_columns, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,9 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEWS = (0.01, 0.08, 0.3, 0.7, 1.6)
 LOADS = (0.0005, 0.003, 0.01, 0.03, 0.08)
 POINTS = tuple(itertools.product(SLEWS, LOADS))
-
-# the entry that the Verilog delays and the datasheets quote, and where input capacitance is taken
-REFERENCE = (0.08, 0.01)
 
 # an interpolated delay at the centre of a grid square may miss ngspice there by this share
 CENTRE_MISS = 0.05
@@ -41,7 +38,6 @@ THRESHOLDS = {
     "slew_derate_from_library": 1,
 }
 
-MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 SUPPLIES = ("VDD", "VSS")
 
 # ngspice's own step control, tightened until delays and slews agree with a 0.1 ps fixed-step run
@@ -139,19 +135,6 @@ def read_corners(path, names):
     return chosen
 
 
-def read_size(lef, name):
-    """Width and height of a cell, as its LEF MACRO's SIZE writes them."""
-    try:
-        text = Path(lef).read_text()
-    except OSError as error:
-        raise InputError(f"{lef}: cannot read the LEF ({error.strerror})") from None
-    match = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.M | re.S)
-    size = match and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", match.group(1), re.M)
-    if not size:
-        raise InputError(f"{lef}: no MACRO {name} with a SIZE")
-    return size.group(1), size.group(2)
-
-
 def check_extracted(path, cell):
     """The extracted netlist must hold the cell with the schematic's ports in their order."""
     try:
@@ -174,17 +157,16 @@ def check_extracted(path, cell):
 
 def read_cell(name, source, extracted, lef):
     subcircuit = netlist.read(Path(source) / name / f"{name}.cdl", name)
-    inputs, outputs, table = verilog.functions(name, Path(source) / name)
+    functions = function.read(name, Path(source) / name)
     for port in subcircuit.ports:
         if subcircuit.directions[port] == "B" and port not in SUPPLIES:
             raise InputError(f"{subcircuit.path}: {port} is neither a signal nor one of {', '.join(SUPPLIES)}")
-    functions = {output: liberty.parse_function(table[output]) for output in outputs}
-    footprint = table.get(verilog.FOOTPRINT)
+    footprint = functions.footprint
     if not isinstance(footprint, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", footprint):
-        raise InputError(f"{Path(source) / name / 'function.toml'}: {verilog.FOOTPRINT} must name the cell's "
+        raise InputError(f"{functions.path}: {function.FOOTPRINT} must name the cell's "
                          f"Liberty footprint in one word, not {footprint!r}")
     area = round(math.prod(float(side) for side in read_size(lef, name)), 6)
-    cell = Cell(name, subcircuit.ports, inputs, outputs, functions, footprint, area,
+    cell = Cell(name, subcircuit.ports, functions.inputs, functions.outputs, functions.trees, footprint, area,
                 Path(extracted) / f"{name}.spice")
     check_extracted(cell.netlist, cell)
     return cell
@@ -194,7 +176,7 @@ def truth_table(cell):
     rows = []
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         values = dict(zip(cell.inputs, levels))
-        rows.append(tuple(liberty.evaluate(cell.functions[output], values) for output in cell.outputs))
+        rows.append(tuple(function.evaluate(cell.functions[output], values) for output in cell.outputs))
     return tuple(cell.inputs), tuple(cell.outputs), tuple(rows)
 
 
@@ -215,7 +197,7 @@ def switching(cell, transition):
     after = dict(before, **{transition.pin: 1 - before[transition.pin]})
     moved = {}
     for output in cell.outputs:
-        old, new = liberty.evaluate(cell.functions[output], before), liberty.evaluate(cell.functions[output], after)
+        old, new = function.evaluate(cell.functions[output], before), function.evaluate(cell.functions[output], after)
         if old != new:
             moved[output] = "rise" if new else "fall"
     return moved
@@ -247,16 +229,6 @@ def transitions(cell):
     return found
 
 
-def crossing(times, volts, level, rising):
-    """Time of the last crossing of a level in one direction, by linear interpolation; None if none."""
-    found = None
-    for index in range(1, len(times)):
-        before, after = volts[index - 1], volts[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            found = times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
-    return found
-
-
 def delay_and_slew(times, input_volts, output_volts, vdd, input_edge, output_edge):
     """Delay from the input's to the output's threshold, and the output's slew between the slew
     thresholds, by the header's percentages; the output's last crossings count."""
@@ -285,11 +257,6 @@ def settled(output_volts, vdd, output_edge):
     return abs(output_volts[-1] - target) <= SETTLED * vdd
 
 
-def integral(times, values):
-    return sum((times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2
-               for index in range(1, len(times)))
-
-
 def internal_energy(supply_charge, vdd, leakage_before, leakage_after, split, stop, loads_charged):
     """Energy from the supply over a run from time 0, less leakage (the DC currents of the states
     before and after, split at the input's threshold crossing) and the C V^2 that charges each
@@ -297,31 +264,6 @@ def internal_energy(supply_charge, vdd, leakage_before, leakage_after, split, st
     which is exact under its trapezoidal method even where those samples ring."""
     leakage = vdd * (leakage_before * split + leakage_after * (stop - split))
     return vdd * supply_charge - leakage - sum(load * vdd * vdd for load in loads_charged)
-
-
-def read_columns(path, count):
-    """Columns of an ngspice wrdata file, which repeats the time before each vector."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError:
-        raise CharacteriseError(f"ngspice wrote no {path}") from None
-    columns = [[] for _ in range(count + 1)]
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise CharacteriseError(f"{path}:{number}: cannot read {line!r}") from None
-        if len(values) != 2 * count:
-            raise CharacteriseError(f"{path}:{number}: {len(values)} values, not {2 * count}")
-        columns[0].append(values[0])
-        for index in range(count):
-            columns[index + 1].append(values[2 * index + 1])
-    if len(columns[0]) < 3:
-        raise CharacteriseError(f"{path}: holds {len(columns[0])} time points")
-    return columns
 
 
 def node(port):
@@ -351,68 +293,6 @@ def deck(cell, corner, levels):
     lines.append(f"xcell {' '.join(node(port) for port in cell.ports)} {cell.name}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
-
-class Spice:
-    """One ngspice process in pipe mode, in one worker's folder, driven command by command."""
-
-    ERROR = re.compile(r"error|timestep too small|aborted|singular matrix", re.I)
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise CharacteriseError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-        init = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        try:
-            shutil.copy(init, self.folder / ".spiceinit")
-        except OSError as error:
-            raise CharacteriseError(f"cannot copy the kit's {init} ({error.strerror})") from None
-        with open(self.folder / ".spiceinit", "a") as spiceinit:
-            spiceinit.write("set num_threads=1\n")
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise CharacteriseError(f"cannot start ngspice ({error.strerror})") from None
-        self.count = 0
-        self.runs = 0
-
-    def command(self, *lines):
-        self.count += 1
-        marker = f"qugdi_done_{self.count}"
-        try:
-            self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
-            self.process.stdin.flush()
-        except OSError:
-            raise CharacteriseError("ngspice stopped taking commands") from None
-        said = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise CharacteriseError("ngspice ended during " + "; ".join(lines) + "\n" + "".join(said[-20:]))
-            if line.strip() == marker:
-                break
-            said.append(line)
-        errors = [line.strip() for line in said if self.ERROR.search(line)]
-        if errors:
-            raise CharacteriseError("ngspice: " + "; ".join(errors[:5]) + " (after " + "; ".join(lines) + ")")
-        return said
-
-    def load(self, text, name):
-        (self.folder / name).write_text(text)
-        self.command(f"source {name}")
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except OSError:
-            pass
-        self.process.wait()
 
 
 def characterise_point(spice, cell, corner, transition, point, settle):
@@ -676,17 +556,6 @@ class Library:
         return misses(grid, simulated, SLEWS, LOADS)
 
 
-def ngspice_version():
-    try:
-        said = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    except OSError as error:
-        raise CharacteriseError(f"cannot run ngspice ({error.strerror})") from None
-    match = re.search(r"ngspice-\S+", said)
-    if not match:
-        raise CharacteriseError(f"ngspice -v names no version: {said.strip()[:80]!r}")
-    return match.group(0)
-
-
 def _grid(values, scale):
     return [[values[(slew, load)] * scale for load in LOADS] for slew in SLEWS]
 
@@ -729,7 +598,7 @@ class Tables:
 
     def capacitance(self, pin, edge):
         """Charge over swing at the reference entry, the mean of the pin's own transitions of that edge."""
-        found = [self.values(transition)[REFERENCE].input_charge / self.corner.vdd for transition in self.all
+        found = [self.values(transition)[liberty.REFERENCE].input_charge / self.corner.vdd for transition in self.all
                  if transition.pin == pin and transition.edge == edge]
         return abs(sum(found) / len(found))
 
@@ -785,9 +654,7 @@ def write_cell(writer, tables):
     for output in cell.outputs:
         writer.open("pin", output)
         writer.attribute("direction", "output")
-        writer.attribute("function", liberty.liberty_function(cell.functions[output], True).strip("()")
-                         if cell.functions[output][0] == "pin" else liberty.liberty_function(cell.functions[output]),
-                         quoted=True)
+        writer.attribute("function", liberty.liberty_function(cell.functions[output]), quoted=True)
         writer.attribute("max_capacitance", liberty.number(LOADS[-1]))
         for pin in cell.inputs:
             states, edges, energies = [], [], []
@@ -895,10 +762,6 @@ def write_library(library, corner, version):
     return writer.text()
 
 
-def workers():
-    return len(os.sched_getaffinity(0))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qugdi.characterise")
     parser.add_argument("cells", nargs="+")
@@ -931,7 +794,7 @@ def main(argv=None):
         library.characterise(args.centres and (*args.centres, args.centre_corner))
         texts = {corner: write_library(library, corner, version) for corner in corners}
         found = args.centres and library.centre_misses(*args.centres, args.centre_corner)
-    except (InputError, CharacteriseError) as error:
+    except (InputError, CharacteriseError, SpiceError) as error:
         print(f"qugdi.characterise: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,8 @@ import matplotlib
 from matplotlib.figure import Figure
 
 from qugdi import InputError, liberty, netlist
-from qugdi.characterise import REFERENCE, read_size
+from qugdi.lef import read_size
+from qugdi.liberty import REFERENCE
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m qugdi.datasheet (make datasheet-sources)"

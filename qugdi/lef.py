@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -171,17 +172,17 @@ def _pins(cell, polygons, ports):
     names = {name for name, _ in ports}
     pins = {name: {} for name in names}
     pin_regions = {}
-    for metal, layers in METALS.items():
-        region = _region(polygons, layers["pin"]).merged()
+    for metal, purposes in METALS.items():
+        region = _region(polygons, purposes["pin"]).merged()
         pin_regions[metal] = region
-        drawing = _region(polygons, layers["drawing"])
+        drawing = _region(polygons, purposes["drawing"])
         if not (region - drawing).is_empty():
             raise LefError(f"{cell.name}: a {metal} pin shape is not covered by {metal} drawing")
 
         labels = [
             (label.text, db.Point(_nanometres(label.origin[0]), _nanometres(label.origin[1])))
             for label in cell.get_labels()
-            if (label.layer, label.texttype) == layers["text"]
+            if (label.layer, label.texttype) == purposes["text"]
         ]
         shapes = list(region.each())
         for text, point in labels:
@@ -249,8 +250,8 @@ def macro(cell, ports, site=SITE) -> str:
 
     # drawing outside the pins
     obstruction = []
-    for metal, layers in METALS.items():
-        uncovered = _region(polygons, layers["drawing"]) - pin_regions[metal]
+    for metal, purposes in METALS.items():
+        uncovered = _region(polygons, purposes["drawing"]) - pin_regions[metal]
         rectangles = _rectangles(uncovered, cell.name, metal)
         if rectangles:
             obstruction.append(f"    LAYER {metal} ;")
@@ -277,6 +278,19 @@ def site(command: str) -> str:
         f"END {SITE}\n"
         "\nEND LIBRARY\n"
     )
+
+
+def read_size(lef, name):
+    """Width and height of a cell, as its LEF MACRO's SIZE writes them."""
+    try:
+        text = Path(lef).read_text()
+    except OSError as error:
+        raise InputError(f"{lef}: cannot read the LEF ({error.strerror})") from None
+    match = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.M | re.S)
+    size = match and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", match.group(1), re.M)
+    if not size:
+        raise InputError(f"{lef}: no MACRO {name} with a SIZE")
+    return size.group(1), size.group(2)
 
 
 def main(argv=None):

@@ -4,59 +4,9 @@ from pathlib import Path
 
 from qugdi import InputError
 
-BINARY = {"|": 1, "^": 2, "&": 3}
-FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|^!~()]))")
-
-
-def parse_function(expression):
-    """Tree of a function in the Verilog form of function.toml: ('pin', name), ('!', x) or
-    (operator, left, right). Verilog binds & before ^ before |, as Python does."""
-    tokens, position = [], 0
-    while position < len(expression.rstrip()):
-        match = FUNCTION_TOKEN.match(expression, position)
-        if not match:
-            raise InputError(f"cannot read the function {expression!r} at character {position + 1}")
-        tokens.append(match.group(1) or match.group(2))
-        position = match.end()
-
-    def operand(index):
-        if index == len(tokens):
-            raise InputError(f"the function {expression!r} ends early")
-        token = tokens[index]
-        if token in ("!", "~"):
-            inner, index = operand(index + 1)
-            return ("!", inner), index
-        if token == "(":
-            inner, index = binary(index + 1, 1)
-            if index == len(tokens) or tokens[index] != ")":
-                raise InputError(f"the function {expression!r} has an unclosed '('")
-            return inner, index + 1
-        if token in BINARY or token == ")":
-            raise InputError(f"the function {expression!r} has {token!r} where an operand belongs")
-        return ("pin", token), index + 1
-
-    def binary(index, least):
-        left, index = operand(index)
-        while index < len(tokens) and tokens[index] in BINARY and BINARY[tokens[index]] >= least:
-            operator = tokens[index]
-            right, index = binary(index + 1, BINARY[operator] + 1)
-            left = (operator, left, right)
-        return left, index
-
-    tree, index = binary(0, 1)
-    if index != len(tokens):
-        raise InputError(f"the function {expression!r} has {tokens[index]!r} after its end")
-    return tree
-
-
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "!":
-        return 1 - evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"&": left & right, "|": left | right, "^": left ^ right}[kind]
+# the entry of every table that the Verilog delays and the datasheets quote, and where the
+# characteriser takes input capacitance: input slew in ns and load in pF
+REFERENCE = (0.08, 0.01)
 
 
 def liberty_function(tree, top=True):

@@ -33,7 +33,8 @@ def _names(value, path, line, what):
     return tuple(value)
 
 
-def read(path, subcircuit):
+def read(path, subcircuit, track_count):
+    """The plan of a cell whose template has track_count channel tracks in each half."""
     path = Path(path)
     text, data = read_toml(path, "plan")
 
@@ -79,6 +80,9 @@ def read(path, subcircuit):
         tracks = entry["tracks"]
         if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks < 1:
             raise InputError(f"{where(path, line_of(text, 'tracks', start))}: garbled track budget {tracks!r}")
+        if tracks > track_count:
+            raise InputError(f"{where(path, line_of(text, 'tracks', start))}: a budget of {tracks} tracks, but the "
+                             f"template has {track_count}")
         if len(n) != len(p):
             raise InputError(f"{where(path, line_of(text, 'n', start))}: rows n and p of half {name} have "
                              f"{len(n)} and {len(p)} slots")

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from qugdi import InputError, read_toml
-from qugdi.characterise import MODELS, CharacteriseError, Spice, crossing, integral, read_columns, workers
+from qugdi.spice import MODELS, Spice, SpiceError, crossing, integral, read_columns, workers
 
 BITS = 16
 
@@ -29,9 +29,18 @@ START_NS = 0.1
 # in about 2.5 ns at 1.2 V and 8 ns at 0.8 V
 HALF_NS = 6.0
 
+# figures that a chain whose CO does not follow CI leaves out, each state's and the lower's; the
+# skew shares are also left out at a rate of 0
+UNRIPPLED = ("ripple_rise_ps", "ripple_fall_ps", "skew_pct", "skew_pct_greatest", "energy_fj")
+
 # the ripple run is taken again with halves this many times L when L is more than half a half
 WIDEN = 2.5
 RERUNS = 3
+
+# a chain whose CO misses an edge of CI gets one more run with halves this many times as long,
+# 96 ns at 1.2 V and 768 ns at 0.6 V, so that a slow chain is not taken for a stuck one; a chain
+# that misses an edge there too did not ripple
+BOUND = 16
 
 # ngspice's largest step: the ripple run's half pulse over HALF_POINTS, and in a search step the
 # smaller of L over RIPPLE_POINTS and the period over PERIOD_POINTS. Step control alone at
@@ -50,8 +59,11 @@ TOLERANCE = 1e-6
 # an output has settled when it lies within this share of the supply from its rail
 SETTLED = 0.02
 
-UNITS = {"ripple_rise_ps": "ps", "ripple_fall_ps": "ps", "toggle_mhz": "MHz", "clipped": "",
+UNITS = {"ripple_rise_ps": "ps", "ripple_fall_ps": "ps", "toggle_mhz": "MHz", "clipped": "", "rippled": "",
          "skew_pct": "%", "energy_fj": "fJ", "leakage_nw": "nW"}
+
+# flags, which have no ratio to the kit's
+FLAGS = ("clipped", "rippled")
 
 
 class ToggleError(Exception):
@@ -67,12 +79,18 @@ class Search:
 
 @dataclass
 class Ripple:
-    rise: float
-    fall: float
-    energy: float
+    """Delays and energy are None for a chain whose CO did not follow CI, and problem says why."""
+    rise: float | None
+    fall: float | None
+    energy: float | None
     leakage: float
     half_ns: float
     runs: int
+    problem: str = ""
+
+    @property
+    def rippled(self):
+        return self.rise is not None and self.fall is not None
 
     @property
     def latency_ns(self):
@@ -163,8 +181,10 @@ def skew_pct(ripple, rate_mhz):
 
 
 def figures(ripple, found):
+    if not ripple.rippled:
+        return {"toggle_mhz": 0.0, "clipped": 0, "rippled": 0, "leakage_nw": ripple.leakage * 1e9}
     values = {"ripple_rise_ps": ripple.rise * 1e12, "ripple_fall_ps": ripple.fall * 1e12,
-              "toggle_mhz": found.rate, "clipped": int(found.clipped),
+              "toggle_mhz": found.rate, "clipped": int(found.clipped), "rippled": 1,
               "energy_fj": ripple.energy * 1e15, "leakage_nw": ripple.leakage * 1e9}
     skew = skew_pct(ripple, found.rate)
     if skew is not None:
@@ -248,28 +268,42 @@ def run(spice, vdd, width_ns, period_ns, stop_ns, step_ns):
                   "destroy all")
     try:
         return read_columns(data, 3)
-    except CharacteriseError as error:
+    except SpiceError as error:
         raise ToggleError(str(error)) from None
 
 
 def ripple(spice, vdd, half_ns):
     """L of both edges from one pulse whose halves each last at least twice L, with the energy
-    per CI edge and the leakage of the chain's supply in the same run."""
-    for runs in range(1, RERUNS + 2):
+    per CI edge and the leakage of the chain's supply in the same run. A chain whose CO misses
+    either edge of CI in the bounded run gets its leakage alone."""
+    bounded = long_run = False
+    for runs in range(1, RERUNS + 3):
         times, pin, out, current = run(spice, vdd, half_ns, 2 * half_ns, START_NS + 2 * half_ns, half_ns / HALF_POINTS)
         level = vdd / 2
         rise_in = crossing(times, pin, level, True)
         fall_in = crossing(times, pin, level, False)
+        if None in (rise_in, fall_in):
+            raise ToggleError(f"CI of bit 0 does not cross {level:g} V on both edges of the ripple run")
         rise_out = crossing_between(times, out, level, True, rise_in, fall_in)
         fall_out = crossing_between(times, out, level, False, fall_in, times[-1])
+
         if None in (rise_out, fall_out):
-            problem = f"CO of bit {BITS - 1} does not follow CI of bit 0 within {half_ns:.4g} ns"
-            half_ns *= 4
-            continue
+            edge = "rising" if rise_out is None else "falling"
+            problem = (f"CO of bit {BITS - 1} does not follow the {edge} edge of CI of bit 0 within "
+                       f"{half_ns:.4g} ns; it ends the run at {out[-1]:.3g} V")
+            if not bounded:
+                bounded = long_run = True
+                half_ns *= BOUND
+                continue
+            low_current, high_current = static_current(spice, vdd, 0), static_current(spice, vdd, 1)
+            return Ripple(None, None, None, vdd * (low_current + high_current) / 2, half_ns, runs, problem)
         rise, fall = rise_out - rise_in, fall_out - fall_in
-        if max(rise, fall) * 1e9 > half_ns / 2:
+
+        # the bounded run's step is too coarse for L, so a chain that follows there runs again
+        if max(rise, fall) * 1e9 > half_ns / 2 or long_run:
             problem = f"L is {max(rise, fall) * 1e9:.4g} ns, more than half of the {half_ns:.4g} ns half pulse"
             half_ns = WIDEN * max(rise, fall) * 1e9
+            long_run = False
             continue
         if not settled_halves(times, out, vdd, fall_in):
             problem = f"CO of bit {BITS - 1} has not settled within {SETTLED:.0%} of its rail by the end of a {half_ns:.4g} ns half pulse"
@@ -292,8 +326,9 @@ def static_current(spice, vdd, level):
     for line in said:
         match = re.match(r"\s*i\(vchain\)\s*=\s*(\S+)\s*$", line)
         if match:
+            # 0.0 less the value, so that a chain that draws nothing prints 0 and not -0
             try:
-                return -float(match.group(1))
+                return 0.0 - float(match.group(1))
             except ValueError:
                 break
     raise ToggleError(f"ngspice printed no current of the chain's supply at CI = {level}: {''.join(said[-5:]).strip()}")
@@ -335,18 +370,22 @@ def measure(chain, state, vdd, header, netlists, folder):
     try:
         spice.load(deck(chain, state, vdd, header, netlists), "chain.sp")
         found_ripple = ripple(spice, vdd, HALF_NS * (1.2 / vdd) ** 3)
-        latency = found_ripple.latency_ns
-        note(folder, f"L {found_ripple.rise * 1e12:.1f} ps rising, {found_ripple.fall * 1e12:.1f} ps falling, "
-                     f"{found_ripple.runs} run(s), {time.monotonic() - started:.0f} s")
+        if found_ripple.rippled:
+            latency = found_ripple.latency_ns
+            note(folder, f"L {found_ripple.rise * 1e12:.1f} ps rising, {found_ripple.fall * 1e12:.1f} ps falling, "
+                         f"{found_ripple.runs} run(s), {time.monotonic() - started:.0f} s")
 
-        def passes(rate):
-            begun = time.monotonic()
-            verdict = step(spice, vdd, rate, latency)
-            note(folder, f"{rate:.1f} MHz {'passes' if verdict else 'fails'}, {time.monotonic() - begun:.0f} s")
-            return verdict
+            def passes(rate):
+                begun = time.monotonic()
+                verdict = step(spice, vdd, rate, latency)
+                note(folder, f"{rate:.1f} MHz {'passes' if verdict else 'fails'}, {time.monotonic() - begun:.0f} s")
+                return verdict
 
-        found = search(passes, *bounds(latency))
-    except CharacteriseError as error:
+            found = search(passes, *bounds(latency))
+        else:
+            note(folder, f"{found_ripple.problem}, {found_ripple.runs} run(s), {time.monotonic() - started:.0f} s")
+            found = Search(0.0, 0, False)
+    except SpiceError as error:
         raise ToggleError(str(error)) from None
     finally:
         spice.close()
@@ -388,7 +427,9 @@ def measure_all(jobs, folder, count):
 def chain_figures(results):
     """Figures of one chain at one supply: each state's with its suffix, and the lower state's bare."""
     by_state = {result.state: result for result in results}
-    picked = lower({state: result.search.rate for state, result in by_state.items()})
+
+    # a state that did not ripple goes before one that did at the same rate
+    picked = lower({state: (result.search.rate, result.ripple.rippled) for state, result in by_state.items()})
     values = {}
     for state, result in by_state.items():
         values.update({f"{name}_{state}": value for name, value in result.figures.items()})
@@ -413,8 +454,8 @@ def read_kit(path, corner):
 
 def ratios(ours, kit):
     """Each figure of ours over the kit's, where both exist and the kit's is not 0."""
-    return {name: ours[name] / kit[name] for name in ours if name != "clipped" and not name.startswith("clipped_")
-            and name in kit and kit[name] != 0}
+    return {name: ours[name] / kit[name] for name in ours if name in kit and kit[name] != 0
+            and not any(name == flag or name.startswith(f"{flag}_") for flag in FLAGS)}
 
 
 def state_words(state):
@@ -427,9 +468,8 @@ def print_figures(picked, values, kit=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     if kit is not None:
-        for name in values:
-            if name in kit:
-                print(f"kit_{name} = {kit[name]:.6g}")
+        for name in [*[name for name in values if name in kit], *[name for name in kit if name not in values]]:
+            print(f"kit_{name} = {kit[name]:.6g}")
         for name, value in ratios(values, kit).items():
             print(f"ratio_{name} = {value:.6g}")
 
@@ -450,6 +490,8 @@ def table(groups):
                 cell = "-" if value is None else f"{value:.4g}"
                 if chain != "kit" and kit and value is not None and kit.get(name + suffix):
                     cell += f" ({value / kit[name + suffix]:.2f}x)"
+                if name == "toggle_mhz" and values.get("rippled" + suffix) == 0:
+                    cell += ", did not ripple"
                 row.append(cell)
             rows.append(row)
     widths = [max(len(str(row[column])) for row in [heading, *rows]) for column in range(len(heading))]
@@ -492,7 +534,7 @@ def main(argv=None):
         if args.command == "table":
             return run_table(args)
         return run_record(args)
-    except (InputError, ToggleError, CharacteriseError) as error:
+    except (InputError, ToggleError, SpiceError) as error:
         print(f"qugdi.toggle: {error}", file=sys.stderr)
         return 1
 
@@ -506,6 +548,9 @@ def run_bench(args):
     results = measure_all(jobs, args.work, len(jobs))
     picked, values = chain_figures(results)
     print_figures(picked, values, kit)
+    for result in results:
+        if not result.ripple.rippled:
+            print(f"state {result.state} did not ripple: {result.ripple.problem}")
     print(f"toggle bench of {args.chain} at {args.vdd:g} V: {sum(result.search.runs + result.ripple.runs for result in results)} runs "
           f"in {len(jobs)} processes, {(time.monotonic() - started) / 60:.1f} min")
     return 0
@@ -563,9 +608,16 @@ def run_record(args):
     return 0
 
 
+def unrippled(figure):
+    for state in STATES:
+        figure = figure.removesuffix(f"_{state}")
+    return figure in UNRIPPLED
+
+
 def read_values(path, rows):
     """{corner: {figure: value}} of the named rows in a signoff spec/values.csv; each row at each
-    corner once, with a number."""
+    corner once, with a number. A figure of UNRIPPLED may be missing or empty at a corner whose
+    toggle_mhz is 0, and is then left out."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -574,11 +626,18 @@ def read_values(path, rows):
     if not lines or lines[0][:3] != ["row", "where", "value"]:
         raise InputError(f"{path}:1: not a values.csv of signoff, which begins row,where,value")
     found = {}
+    empty = {}
     for number, line in enumerate(lines[1:], 2):
         if len(line) < 3:
             raise InputError(f"{path}:{number}: {len(line)} fields, not 5")
         row, corner, value = line[:3]
         if row not in rows:
+            continue
+        figure = rows[row]
+        if figure in found.setdefault(corner, {}) or figure in empty.setdefault(corner, set()):
+            raise InputError(f"{path}:{number}: {row} at {corner} twice")
+        if not value and unrippled(figure):
+            empty[corner].add(figure)
             continue
         try:
             number_value = float(value)
@@ -586,10 +645,9 @@ def read_values(path, rows):
             raise InputError(f"{path}:{number}: {row} at {corner} is {value!r}, not a number") from None
         if not math.isfinite(number_value):
             raise InputError(f"{path}:{number}: {row} at {corner} is {value}")
-        if rows[row] in found.setdefault(corner, {}):
-            raise InputError(f"{path}:{number}: {row} at {corner} twice")
-        found[corner][rows[row]] = number_value
-    missing = [f"{row} at {corner}" for corner in found for row, figure in rows.items() if figure not in found[corner]]
+        found[corner][figure] = number_value
+    missing = [f"{row} at {corner}" for corner in found for row, figure in rows.items()
+               if figure not in found[corner] and not (unrippled(figure) and found[corner].get("toggle_mhz") == 0)]
     if not found or missing:
         raise InputError(f"{path}: no value of {', '.join(missing) or ', '.join(rows)}")
     return found

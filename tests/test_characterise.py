@@ -7,11 +7,13 @@ import subprocess
 
 import pytest
 
-from qugdi import InputError, characterise, liberty
-from qugdi.characterise import (CENTRE_MISS, LOADS, POINTS, REFERENCE, SLEWS, CharacteriseError, Leakage,
-                                Library, Miss, Point, Spice, Transition, Unsettled, bilinear, centres,
+from qugdi import InputError, characterise, function, liberty
+from qugdi.characterise import (CENTRE_MISS, LOADS, POINTS, SLEWS, CharacteriseError, Leakage,
+                                Library, Miss, Point, Transition, Unsettled, bilinear, centres,
                                 check_footprints, delay_and_slew, greatest, internal_energy, misses, ramp_ns,
                                 run_leakage, run_table, switching, transitions, worst)
+from qugdi.liberty import REFERENCE
+from qugdi.spice import MODELS, Spice
 from tests.conftest import CELL, ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -133,9 +135,9 @@ def synthetic_library(cell, corner, work, delay_and_slew_ns=numbered, charge=lam
 
 def states_where(condition, pins):
     """Every state of the pins, as (pin, level) pairs, at which a Liberty condition holds."""
-    tree = liberty.parse_function(condition)
+    tree = function.parse(condition, pins, "when")
     return [tuple(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))
-            if liberty.evaluate(tree, dict(zip(pins, levels)))]
+            if function.evaluate(tree, dict(zip(pins, levels)))]
 
 
 def sdf_state(condition):
@@ -363,7 +365,7 @@ def admittance_charge(folder, netlist, corner, pin, side, steps=60, frequency=1e
     shutil.copy(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     with open(folder / ".spiceinit", "a") as init:
         init.write("set num_threads=1\n")
-    lines = ["input admittance", f".lib cornerMOSlv.lib {characterise.MODELS[corner.process]}",
+    lines = ["input admittance", f".lib cornerMOSlv.lib {MODELS[corner.process]}",
              f".include {netlist}", f".temp {corner.temp:g}", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
              "cco co 0 10f", "cs s 0 10f", f"xcell a b ci co s vdd vss {CELL}"]
     for name in ("A", "B", "CI"):
@@ -431,43 +433,6 @@ def test_garbled_liberty_names_its_line(case, line, reason):
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(InputError, match="cannot read the Liberty"):
         liberty.read(tmp_path / "qugdi_nothing.lib")
-
-
-@pytest.mark.parametrize("expression", ["", "A &", "& A", "(A & B", "A & B)", "A B", "A $ B", "()", "!",
-                                        "A & | B", "A ! B"])
-def test_garbled_function_fails(expression):
-    with pytest.raises(InputError):
-        liberty.parse_function(expression)
-
-
-@pytest.mark.parametrize("expression, text", [
-    ("A & B ^ C", "((A&B)^C)"),
-    ("A ^ B & C", "(A^(B&C))"),
-    ("A | B ^ C", "(A|(B^C))"),
-    ("A ^ B | C", "((A^B)|C)"),
-    ("A ^ B ^ CI", "((A^B)^CI)"),
-    ("!A & B", "(!A&B)"),
-    ("~(A | B) & C", "(!(A|B)&C)"),
-    ("(A & B) | (CI & (A | B))", "((A&B)|(CI&(A|B)))"),
-])
-def test_liberty_function_keeps_verilog_precedence(expression, text):
-    assert liberty.liberty_function(liberty.parse_function(expression)) == text
-
-
-# outputs for A B C (or A B CI) = 000, 001, 010, ... 111
-@pytest.mark.parametrize("expression, table", [
-    ("A & B ^ C", (0, 1, 0, 1, 0, 1, 1, 0)),
-    ("A | B & C", (0, 0, 0, 1, 1, 1, 1, 1)),
-    ("A ^ B | C", (0, 1, 1, 1, 1, 1, 0, 1)),
-    ("!A & B | ~C", (1, 0, 1, 1, 1, 0, 1, 0)),
-    ("A ^ B ^ CI", (0, 1, 1, 0, 1, 0, 0, 1)),
-    ("(A & B) | (CI & (A | B))", (0, 0, 0, 1, 0, 1, 1, 1)),
-])
-def test_evaluate_against_truth_table(expression, table):
-    tree = liberty.parse_function(expression)
-    pins = ("A", "B", "CI") if "CI" in expression else ("A", "B", "C")
-    found = tuple(liberty.evaluate(tree, dict(zip(pins, levels))) for levels in itertools.product((0, 1), repeat=3))
-    assert found == table
 
 
 def test_capacitance_is_the_mean_of_the_pins_own_edge(tmp_path):

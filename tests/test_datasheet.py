@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from qugdi import datasheet, liberty
-from qugdi.characterise import REFERENCE
+from qugdi.liberty import REFERENCE
 from tests.conftest import CELL, ROOT
 
 CASES = ROOT / "tests" / "cases"

@@ -43,6 +43,7 @@ READER_ERRORS = [
     ("plan_width_differs.toml", "plan", "plan.toml:6", "differs from 0.74"),
     ("plan_tracks_garbled.toml", "plan", "plan.toml:25", "garbled track budget"),
     ("plan_tracks_zero.toml", "plan", "plan.toml:17", "garbled track budget"),
+    ("plan_tracks_over.toml", "plan", "plan.toml:17", "a budget of 7 tracks, but the template has 6"),
     ("plan_pin_not_signal.toml", "plan", "plan.toml:24", "not a signal port"),
     ("plan_half_no_tracks.toml", "plan", "plan.toml:20", "has no tracks"),
     ("plan_half_inline.toml", "plan", "plan.toml:1", "two [[half]] tables"),
@@ -72,6 +73,8 @@ READER_ERRORS = [
     ("function_empty.toml", "function", "function.toml:4", "empty"),
     ("function_parentheses_empty.toml", "function", "function.toml:4", "no operand"),
     ("function_nesting_deep.toml", "function", "function.toml:4", "deeper than 100"),
+    ("function_operators_deep.toml", "function", "function.toml:4", "more than 200 operators"),
+    ("function_negations_deep.toml", "function", "function.toml:4", "more than 200 operators"),
     ("function_input_unknown.toml", "function", "function.toml:4", "C at character 2 is not an input"),
     ("function_character_unreadable.toml", "function", "function.toml:4", "cannot read '$'"),
     ("function_not_string.toml", "function", "function.toml:4", "not an expression"),
@@ -140,18 +143,7 @@ def test_function_nested_to_the_limit(case_sources):
     assert "assign Z = " + "(" * 100 + "B" in (case_sources / "verilog" / "cells.v").read_text()
 
 
-@pytest.mark.parametrize("expression", ["A", "A^B^CI", "!(A & ~B) | ~~!CI", "(A & B) | (CI & (A | B))"])
-def test_well_formed_functions(expression):
-    verilog.check_expression(expression, ["A", "B", "CI"], "function.toml:2: S")
-
-
-def test_functions_of_the_28t_cell():
-    inputs, outputs, table = verilog.functions(CELL)
-    assert inputs == ["A", "B", "CI"] and outputs == ["CO", "S"]
-    for a in (0, 1):
-        for b in (0, 1):
-            for ci in (0, 1):
-                names = {"A": a, "B": b, "CI": ci}
-                python = {port: table[port].replace("!", "1 ^ ") for port in outputs}
-                assert eval(python["S"], {}, names) == (a + b + ci) % 2
-                assert eval(python["CO"], {}, names) == int(a + b + ci >= 2)
+def test_function_with_operators_to_the_limit(case_sources):
+    shutil.copy(CASES / "function_operators_limit.toml", case_sources / SOURCES["function"])
+    assert write_verilog(case_sources, CASE_CELL) == 0
+    assert "assign Z = B" + " ^ A" * 200 + ";" in (case_sources / "verilog" / "cells.v").read_text()

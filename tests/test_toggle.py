@@ -4,7 +4,7 @@ import math
 import pytest
 
 from qugdi import InputError, toggle
-from qugdi.characterise import Spice, read_columns
+from qugdi.spice import Spice, read_columns
 from qugdi.toggle import BITS, RAIL, START_NS, Ripple, Search, ToggleError, judge, search
 from tests.conftest import CELL, ROOT
 
@@ -128,6 +128,16 @@ def test_judge_refuses_a_missing_waveform():
         judged([], [])
     with pytest.raises(ToggleError, match="missing"):
         judged([0.0, 1e-9], [0.0])
+    with pytest.raises(ToggleError, match="missing"):
+        judged([START + 12 * PERIOD], [0.0])
+
+
+@pytest.mark.parametrize("count", [2, 3])
+def test_judge_reads_a_waveform_of_few_samples(count):
+    # a line held at VSS across the window fails every cycle
+    stop = START + 12 * PERIOD
+    times = [stop * index / (count - 1) for index in range(count)]
+    assert judged(times, [0.0] * count) is False
 
 
 def test_judge_refuses_a_truncated_waveform():
@@ -159,6 +169,13 @@ def test_ripple_run_settles_within_its_share_of_the_rail(high, low, settled):
     times = [0.0, 1e-9, 2.5e-9, 3e-9, 4e-9]
     volts = [0.0, high, high, low, low]
     assert toggle.settled_halves(times, volts, VDD, 2.5e-9) == settled
+
+
+def test_a_ripple_run_whose_input_does_not_cross_fails(monkeypatch):
+    times = [0.0, 6e-9, 12e-9]
+    monkeypatch.setattr(toggle, "run", lambda *arguments: (times, [0.0] * 3, [0.0] * 3, [0.0] * 3))
+    with pytest.raises(ToggleError, match="CI of bit 0 does not cross"):
+        toggle.ripple(None, VDD, toggle.HALF_NS)
 
 
 def ripple(rise_ns, fall_ns):
@@ -205,9 +222,40 @@ def test_a_chain_that_never_toggles_has_no_skew_share():
 
 
 def test_ratios_over_the_kit():
-    ours = {"toggle_mhz": 2000.0, "energy_fj": 300.0, "clipped": 1, "leakage_nw": 4.0}
-    kit = {"toggle_mhz": 1000.0, "energy_fj": 200.0, "clipped": 1, "leakage_nw": 0.0}
+    ours = {"toggle_mhz": 2000.0, "energy_fj": 300.0, "clipped": 1, "rippled_a1b0": 1, "leakage_nw": 4.0}
+    kit = {"toggle_mhz": 1000.0, "energy_fj": 200.0, "clipped": 1, "rippled_a1b0": 1, "leakage_nw": 0.0}
     assert toggle.ratios(ours, kit) == {"toggle_mhz": 2.0, "energy_fj": 1.5}
+
+
+def stuck_result(state):
+    stuck = Ripple(None, None, None, 5e-9, 6.0, 1, "stuck")
+    made = toggle.Result("chain", VDD, state, stuck, Search(0.0, 0, False))
+    made.figures = toggle.figures(stuck, made.search)
+    return made
+
+
+@pytest.mark.parametrize("stuck, rippling", [("a1b0", "a0b1"), ("a0b1", "a1b0")])
+def test_a_state_that_does_not_ripple_is_the_lower_at_a_tie(stuck, rippling):
+    name, values = toggle.chain_figures([stuck_result(stuck), result(rippling, 0.0)])
+    assert name == stuck
+    assert values["rippled"] == 0 and values[f"rippled_{rippling}"] == 1
+    assert "ripple_rise_ps" not in values and "skew_pct_greatest" not in values
+
+
+def test_kit_figures_printed_where_ours_are_left_out(capsys):
+    name, values = toggle.chain_figures([stuck_result("a1b0"), stuck_result("a0b1")])
+    toggle.print_figures(name, values, {"toggle_mhz": 915.2, "rippled": 1, "ripple_rise_ps": 1823.2})
+    shown = printed(capsys.readouterr().out)
+    assert shown["kit_ripple_rise_ps"] == 1823.2 and shown["ratio_toggle_mhz"] == 0
+    assert "ripple_rise_ps" not in shown and "ratio_rippled" not in shown
+
+
+def test_table_of_a_chain_that_does_not_ripple():
+    groups = {("stuck", VDD): toggle.chain_figures([stuck_result("a1b0"), result("a0b1", 1000.0)]),
+              ("kit", VDD): toggle.chain_figures([result("a1b0", 500.0), result("a0b1", 600.0)])}
+    rows = {line.split()[3]: line for line in toggle.table(groups).splitlines()[1:] if line.startswith("stuck")}
+    assert "0 (0.00x), did not ripple" in rows["a1b0"] and rows["a1b0"].split().count("-") == 4
+    assert "did not ripple" not in rows["a0b1"] and "-" not in rows["a0b1"].split()
 
 
 KIT_FILE = "[typ_1p20V_25C]\ntoggle_mhz = 915.2\nenergy_fj = 287.3\n"
@@ -279,6 +327,13 @@ def test_record_writes_what_the_bench_reads(tmp_path):
     assert toggle.read_kit(tmp_path / "kit.toml", "typ_0p80V_25C") == {"toggle_mhz": 360.715, "energy_fj": 125.91}
 
 
+@pytest.mark.parametrize("energy", [None, "kit_energy_fj,typ_0p80V_25C,,fJ,layout"], ids=["missing", "empty"])
+def test_record_leaves_out_what_a_chain_at_0_mhz_leaves_empty(tmp_path, energy):
+    lines = [line for line in VALUES.replace("360.715", "0").splitlines() if not line.startswith("kit_energy_fj,typ_0p80V")]
+    assert toggle.main(study_run(tmp_path, "\n".join(lines + ([energy] if energy else [])) + "\n")) == 0
+    assert toggle.read_kit(tmp_path / "kit.toml", "typ_0p80V_25C") == {"toggle_mhz": 0.0}
+
+
 @pytest.mark.parametrize("values, report, message", [
     (None, None, "cannot read the spec values"),
     ("row,value\n", None, "not a values.csv"),
@@ -286,9 +341,11 @@ def test_record_writes_what_the_bench_reads(tmp_path):
     (VALUES.replace("360.715", "fast"), None, "not a number"),
     (VALUES.replace("kit_energy_fj,typ_0p80V_25C", "kit_toggle_mhz,typ_0p80V_25C"), None, "twice"),
     ("\n".join(VALUES.splitlines()[:-2]) + "\n", None, "no value of kit_energy_fj at typ_0p80V_25C"),
+    (VALUES.replace("125.91", ""), None, "no value of kit_energy_fj at typ_0p80V_25C"),
     (VALUES, "{", "not JSON"),
     (VALUES, "{}", "no version"),
-], ids=["values_missing", "values_garbled", "nan", "word", "twice", "row_missing", "report_garbled", "report_empty"])
+], ids=["values_missing", "values_garbled", "nan", "word", "twice", "row_missing", "row_empty", "report_garbled",
+        "report_empty"])
 def test_record_refuses(tmp_path, capsys, values, report, message):
     assert toggle.main(study_run(tmp_path, values, report)) == 1
     assert message in capsys.readouterr().err
@@ -297,6 +354,11 @@ def test_record_refuses(tmp_path, capsys, values, report, message):
 
 def header(tmp_path):
     return toggle.write_header(tmp_path / "header", "tt", 25)
+
+
+def test_header_in_a_folder_that_exists_and_one_whose_parent_is_missing(tmp_path):
+    for folder in (tmp_path, tmp_path / "runs" / "header"):
+        assert toggle.write_header(folder, "tt", 25).read_text() == ".lib cornerMOSlv.lib mos_tt\n.temp 25\n"
 
 
 def bench(tmp_path, cell, *netlists, extra=()):
@@ -323,9 +385,54 @@ def test_energy_and_leakage_of_a_switched_capacitor_chain(tmp_path, capsys):
         assert values[f"leakage_nw_{state}"] == pytest.approx(leakage_nw, rel=0.001)
 
 
-def test_a_chain_that_does_not_ripple_fails_the_bench(tmp_path, capsys):
-    assert bench(tmp_path, "stuck_adder", CASES / "toggle_stuck_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 1
-    assert "does not follow CI of bit 0" in capsys.readouterr().err
+SUFFIXES = ("", "_a1b0", "_a0b1")
+
+
+def test_a_chain_that_ripples_prints_the_flag_at_1(tmp_path, capsys):
+    assert bench(tmp_path, "switch_adder", CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 0
+    values = printed(capsys.readouterr().out)
+    assert [values[f"rippled{suffix}"] for suffix in SUFFIXES] == [1, 1, 1]
+    assert values["toggle_mhz"] > 0
+
+
+def not_rippled(text, edge):
+    values = printed(text)
+    assert [values[f"{name}{suffix}"] for name in ("toggle_mhz", "rippled") for suffix in SUFFIXES] == [0] * 6
+    assert not [name for name in values if name.startswith(("ripple_", "skew_", "energy_"))]
+    assert text.count(f"does not follow the {edge} edge of CI") == 2
+    return values
+
+
+def test_a_chain_that_does_not_ripple_reads_0(tmp_path, capsys):
+    assert bench(tmp_path, "stuck_adder", CASES / "toggle_stuck_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 0
+    not_rippled(capsys.readouterr().out, "rising")
+
+
+def test_a_chain_that_ripples_once_reads_0(tmp_path, capsys):
+    assert bench(tmp_path, "once_adder", CASES / "toggle_once_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 0
+    values = not_rippled(capsys.readouterr().out, "falling")
+
+    # each bit's 10 Mohm draws V^2 / R, and its 10 Gohm on CO a thousandth of that with CI high
+    assert values["leakage_nw"] == pytest.approx(BITS * VDD ** 2 / 10e6 * 1e9, rel=0.002)
+
+
+def test_a_chain_slower_than_the_first_pulse_ripples(tmp_path, capsys):
+    assert bench(tmp_path, "slow_adder", CASES / "toggle_slow_adder.spice", EXTRACTED / "sg13g2_inv_1.spice") == 0
+    values = printed(capsys.readouterr().out)
+
+    # a switch closes when the CO before it passes 0.65 V on a rise or 0.55 V on a fall, and each CO
+    # charges through RC = 2 ns: 15 bits of RC ln(1.2 / 0.55) and the last of RC ln(2) to mid-rail.
+    # ngspice closes a switch only at one of its time points, which put L 1.5 % late in this run.
+    rc_ps = 20e3 * 100e-15 * 1e12
+    latency_ps = rc_ps * (15 * math.log(1.2 / 0.55) + math.log(2))
+    assert latency_ps / 1e3 > toggle.HALF_NS
+    for state in toggle.STATES:
+        assert values[f"rippled_{state}"] == 1 and values[f"toggle_mhz_{state}"] > 0
+        assert values[f"ripple_rise_ps_{state}"] == pytest.approx(latency_ps, rel=0.03)
+        assert values[f"ripple_fall_ps_{state}"] == pytest.approx(latency_ps, rel=0.03)
+    for state in toggle.STATES:
+        steps = (tmp_path / "work" / f"slow_adder_{VDD:g}V_{state}" / "steps.txt").read_text()
+        assert ", 3 run(s)," in steps.splitlines()[0]
 
 
 def test_an_ngspice_error_fails_the_bench(tmp_path, capsys):

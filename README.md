@@ -187,11 +187,17 @@ Each state at one supply runs in one ngspice process with one thread, as follows
    and CO of bit 15 must end each half within 2 % of its rail. The first half lasts 6 ns at 1.2 V,
    scaled by (1.2 / VDD) cubed, and a run that misses is taken again with longer halves, at most
    three times. The same run gives the energy per CI edge and the leakage.
-2. The search tries both bounds first, a rate of 1 / (2 L) and one of 8 / L, where L is the greater
+2. A chain whose CO of bit 15 does not cross 50 % after each edge of CI gets one bounded run, with
+   halves 16 times as long as the first. If CO misses an edge there too, the chain did not ripple.
+   It gets a rate of 0 and `rippled = 0`, and its ripple delays, skew shares and energy are left
+   out, since the run's charge covers only the bits that switched. A line of the output says which
+   edge CO missed and where it ended. A slower chain that follows in the bounded run is run again
+   with halves of 2.5 L, as in step 1.
+3. The search tries both bounds first, a rate of 1 / (2 L) and one of 8 / L, where L is the greater
    of the two edges. A chain that fails at the low bound gets 0. One that passes at the top bound
    gets the bound and the clipped flag. Otherwise 8 bisection steps follow, and the rate is the
    highest that passed, within a 256th of the span between the bounds.
-3. A step at one rate runs for L plus four periods, rounded up to whole periods. It passes when CO
+4. A step at one rate runs for L plus four periods, rounded up to whole periods. It passes when CO
    of bit 15 comes within 10 % of each rail in every cycle of the input that starts after L plus
    one period.
 
@@ -200,10 +206,27 @@ and of the lesser of L / 160 and a 40th of the period in a step. Step control al
 28T chain 430 ps late. With these steps L lies within 0.5 % of a run with a 4 ps step, as a test
 holds.
 
+The rate has a second simulation in a plain deck, `benches/toggle_rate.sp`, which drives the same
+chain of the extracted 28T cell and takes the greatest and least value of CO of bit 15 over each
+judged cycle with ngspice's own `.meas`, at a largest step of 1 ps. `tests/test_toggle_rate.py`
+runs the bench at 1.2 V, then the deck in the lower state at 0.95 and at 1.05 times the bench's
+rate, and requires the deck's verdict to pass at the first and fail at the second.
+
+In the run of `pytest -s tests/test_toggle_rate.py` made for issue 19 on 20 December 2026, which took
+163 s, the bench gave 1839.3 MHz in state a1b0, with L of 2501.8 ps.
+
+| rate | CO of bit 15 in each of the three judged cycles | verdict of the deck |
+|---|---|---|
+| 0.95 times, 1747.4 MHz | greatest 1.238 V, least -0.026 V | pass |
+| 1.05 times, 1931.3 MHz | greatest 0.3 mV, least -0.03 mV | fail |
+
+The chain passes a pulse whole or not at all, so the rate is a sharp edge.
+
 | figure | unit | meaning |
 |---|---|---|
 | toggle_mhz | MHz | the highest rate that passes |
 | clipped | | 1 when the top bound passed |
+| rippled | | 1 when CO of bit 15 followed both edges of CI, 0 when the chain did not ripple |
 | ripple_rise_ps, ripple_fall_ps | ps | L of the rising and the falling edge |
 | skew_pct | % | L of the two edges apart, as a share of the half period at the state's own rate; absent at a rate of 0 |
 | energy_fj | fJ | energy from the chain's supply per CI edge, less leakage, from the ripple run, whose rate lies below 1 / (4 L) |
@@ -214,10 +237,11 @@ the lower rate, which a line of the output names. `skew_pct_greatest` is the gre
 the two states.
 
 A run that ngspice stops with an error, a waveform that is missing or ends early, a netlist without
-one of the chain's cells, and a chain whose CO of bit 15 never follows CI make the bench exit with
-1, and sign-off then fails its rows. The bench reads whole waveforms and takes none of its figures
-from an ngspice measure, so a step that fails leaves no figure empty and its `[[bench]]` has no
-`may_fail`.
+one of the chain's cells, and a CI of bit 0 that does not cross 50 % make the bench exit with 1, and
+sign-off then fails its rows. A chain that did not ripple exits with 0. Its `[[bench]]` lists the
+figures that it leaves out in `may_fail`. Sign-off fails a binding row whose figure is missing and
+prints a stretch row's as not measured, so the fastest chain's rows fail on such a chain and a study
+row of a rival reads 0.
 
 ### Where it runs
 
@@ -298,12 +322,20 @@ LEF writer.
 | `qugdi/placer.py` | slots to columns, with shared diffusion |
 | `qugdi/router.py` | the channel router |
 | `qugdi/cell.py` | one cell from CDL and plan to GDS (`python3 -m qugdi.cell`) |
-| `qugdi/lef.py` | LEF from the GDS (`python3 -m qugdi.lef`) |
-| `qugdi/verilog.py` | the Verilog model from `cells/NAME/function.toml`, with delays from the typical Liberty |
+| `qugdi/lef.py` | LEF from the GDS (`python3 -m qugdi.lef`), and the cell sizes that other modules read from it |
+| `qugdi/function.py` | the cells' functions from `cells/NAME/function.toml`, read once for the Verilog model and the characteriser |
+| `qugdi/spice.py` | one ngspice process in pipe mode in its own run folder, waveform reading, crossings and integrals |
+| `qugdi/liberty.py` | writes and reads Liberty, and holds the reference entry that the Verilog delays and the datasheets quote |
 | `qugdi/characterise.py` | Liberty from ngspice runs on the extracted netlists (`python3 -m qugdi.characterise`) |
-| `qugdi/liberty.py` | writes and reads Liberty, and the cells' functions in it |
+| `qugdi/verilog.py` | the Verilog model, with delays from the typical Liberty |
 | `qugdi/datasheet.py` | the datasheets (`python3 -m qugdi.datasheet`) |
 | `qugdi/toggle.py` | the toggle bench and the kit chain's figures (`python3 -m qugdi.toggle`) |
 
+The modules stand in floors with no import loop, which `tests/test_package.py` checks. The layout
+modules import nothing of characterisation, and the characteriser and the toggle bench share
+`qugdi/spice.py` and import nothing of each other.
+
 A missing or garbled rule table, CDL or plan stops the build with a message that names the file and
-line, and no GDS is written.
+line, and no GDS is written. A half's track budget may not exceed the template's tracks. A function
+in `function.toml` is refused the same way when it nests parentheses deeper than 100 or puts more than
+200 operators between its output and an input, so that neither reader meets Python's recursion limit.
