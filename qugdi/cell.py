@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from qugdi import InputError, netlist, placer, plan, router, rules as rule_table, template as templates
-from qugdi.devices import Drawing, activ, bar, check_device, diffusion_contact, gate_line, gate_pad
+from qugdi.devices import Drawing, bar, check_device, diffusion_contact, gate_line, gate_pad
 from qugdi.layers import (ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,
                           NWELL, PR_BOUNDARY, PSD, VIA1)
 from qugdi.template import (CELL_HEIGHT, EDGE_CLEARANCE, HALF_HEIGHT, NWELL_BOTTOM, NWELL_OVERHANG,
@@ -26,25 +26,35 @@ def _row_span(row, width, template):
     return template.p_top - width, template.p_top
 
 
+def _slide(half, slot_index, template, rules):
+    """Least and greatest centre of a gate pad between the rows, clear of every Activ within reach."""
+    near = half.gates[max(slot_index - 1, 0):slot_index + 2]
+    n_top = max([template.n_bottom] + [template.n_bottom + gate.n.device.width for gate in near if gate.n])
+    p_bottom = min([template.p_top] + [template.p_top - gate.p.device.width for gate in near if gate.p])
+    clear = rules["Gat.d"] + template.head_half
+    return n_top + clear, p_bottom - clear
+
+
 def _gates(drawing, half, crossing_columns, template, rules):
-    """Poly of every gate slot; returns the pads that may be contacted, as (net, x, y, crossing)."""
+    """Poly of every gate; returns the pads that may be contacted, as (net, x, home, slide, crossing)."""
     n_low = template.n_bottom - rules["Gat.c"]
     pads = []
-    for gate in half.gates:
+    for index, gate in enumerate(half.gates):
         n_net = gate.n.device.gate if gate.n else None
         p_net = gate.p.device.gate if gate.p else None
         crossing = gate.x in crossing_columns
         p_high = HALF_HEIGHT if crossing else template.p_top + rules["Gat.c"]
         if n_net and n_net == p_net:
             gate_line(drawing, gate.x, n_low, p_high, rules)
-            pads.append((n_net, gate.x, template.n_pad, crossing))
+            least, greatest = _slide(half, index, template, rules)
+            pads.append((n_net, gate.x, least, (least, greatest), crossing))
             continue
         if n_net:
             gate_line(drawing, gate.x, n_low, template.n_pad, rules)
-            pads.append((n_net, gate.x, template.n_pad, False))
+            pads.append((n_net, gate.x, template.n_pad, None, False))
         if p_net:
             gate_line(drawing, gate.x, template.p_pad, p_high, rules)
-            pads.append((p_net, gate.x, template.p_pad, crossing))
+            pads.append((p_net, gate.x, template.p_pad, None, crossing))
     return pads
 
 
@@ -55,42 +65,43 @@ def pin_trunk(trunks, pin):
 
 
 def draw_half(name, half, placement, template, rules, router_rules):
-    """One half in its own coordinates, routed; returns the drawing and the routing."""
+    """One half in its own coordinates, routed; returns the drawing, the routing, the nets' columns and the pads."""
     drawing = Drawing()
     crossing_columns = {x for x, _ in placement.crossings}
 
     for island in half.islands:
         low, high = _row_span(island.row, island.width, template)
-        activ(drawing, island.x0, island.x1, low, high, rules)
+        drawing.rect(ACTIV, island.x0, low, island.x1, high)
 
     terminals = []
     for contact in half.contacts:
         low, high = _row_span(contact.row, contact.width, template)
-        strap = diffusion_contact(drawing, contact.x, low, high, template, rules,
-                                  grow="up" if contact.row == "n" else "down")
+        strap = diffusion_contact(drawing, contact.x, low, high, template, rules, contact.row)
         if contact.net == RAILS[contact.row]:
             if contact.row == "n":
-                bar(drawing, contact.x, 0, strap.hi, rules)
+                terminals.append(router.Terminal(contact.net, contact.x, 0, strap.hi))
             else:
-                bar(drawing, contact.x, strap.lo, HALF_HEIGHT, rules)
+                terminals.append(router.Terminal(contact.net, contact.x, strap.lo, HALF_HEIGHT))
             continue
-        bar(drawing, contact.x, strap.lo, strap.hi, rules)
         terminals.append(router.Terminal(contact.net, contact.x, strap.lo, strap.hi))
 
     pads = _gates(drawing, half, crossing_columns, template, rules)
     columns = defaultdict(set)
     for terminal in terminals:
-        columns[terminal.net].add(terminal.x)
-    for net, x, _, _ in pads:
+        if terminal.net not in RAILS.values():
+            columns[terminal.net].add(terminal.x)
+    for net, x, _, _, _ in pads:
         columns[net].add(x)
-    for net, x, y, crossing in pads:
+    contacted = []
+    for net, x, home, slide, crossing in pads:
         if len(columns[net]) == 1 and net not in half.pins:
             if crossing:
                 continue
             raise InputError(f"{name}: gate net {net} of half {half.name} connects to nothing in that half")
-        metal = gate_pad(drawing, x, y, rules)
-        bar(drawing, x, metal.lo, metal.hi, rules)
-        terminals.append(router.Terminal(net, x, metal.lo, metal.hi))
+        # a pad alone on its track still needs Metal1 of the least area
+        metal = max(template.pad_half, template.strap_least // 2) if slide else template.pad_half
+        terminals.append(router.Terminal(net, x, home - metal, home + metal, slide))
+        contacted.append((net, x, home))
 
     for pin in half.pins:
         if pin not in columns:
@@ -98,11 +109,17 @@ def draw_half(name, half, placement, template, rules, router_rules):
     trunks = {net: template.trunk_least for net, xs in columns.items()
               if len(xs) > 1 or net in half.pins}
     channel = router.Channel(name, half.name, template.tracks, tuple(terminals), trunks,
-                             EDGE_CLEARANCE, placement.width - EDGE_CLEARANCE)
+                             EDGE_CLEARANCE, placement.width - EDGE_CLEARANCE, tuple(RAILS.values()))
     routing = router.route(channel, router_rules)
     if routing.tracks_used > half.tracks:
         raise router.RouteError(f"{name} half {half.name}: {routing.tracks_used} tracks used, "
                                 f"the plan's budget is {half.tracks}")
+
+    heads = []
+    for net, x, home in contacted:
+        y = routing.pads.get((x, net), home)
+        gate_pad(drawing, x, y, rules)
+        heads.append((x, y))
 
     wire_half = rules["M2.a"] // 2
     via_half = rules["V1.a"] // 2
@@ -116,7 +133,40 @@ def draw_half(name, half, placement, template, rules, router_rules):
         trunk = pin_trunk(routing.trunks, pin)
         drawing.rect(METAL2_PIN, trunk.x0, trunk.y - wire_half, trunk.x1, trunk.y + wire_half)
         drawing.label(METAL2_TEXT, pin, (trunk.x0 + trunk.x1) // 2, trunk.y)
-    return drawing, routing, columns
+    return drawing, routing, columns, heads
+
+
+def crowded_heads(half, heads, template):
+    """Pairs of neighbouring gate columns, as indices into the half's columns, whose poly heads meet."""
+    found = []
+    for pair, (left, right) in enumerate(zip(half.columns, half.columns[1:])):
+        if (left.kind, right.kind) != ("gate", "gate") or right.x - left.x >= template.head_pitch:
+            continue
+        for x, y in heads:
+            for other_x, other_y in heads:
+                if (x, other_x) == (left.x, right.x) and abs(y - other_y) < template.head_pitch:
+                    found.append(pair)
+    return sorted(set(found))
+
+
+def check_spacing(placement, heads, routings, template, router_rules):
+    """Refuse two neighbouring columns closer than their contacts, poly and Metal1 allow."""
+    for half, half_heads, routing in zip(placement.halves, heads, routings):
+        metal = defaultdict(list)
+        for branch in routing.branches:
+            metal[branch.x].append((branch.net, branch.lo, branch.hi))
+        for pair, (left, right) in enumerate(zip(half.columns, half.columns[1:])):
+            pitch = right.x - left.x
+            least = placer.least_pitch((left.kind,), (right.kind,), template)
+            meets = any(net != other and lo < other_hi + router_rules.m1_space and other_lo < hi + router_rules.m1_space
+                        for net, lo, hi in metal[left.x] for other, other_lo, other_hi in metal[right.x])
+            if meets:
+                least = max(least, router_rules.column_clear)
+            if pair in crowded_heads(half, half_heads, template):
+                least = max(least, template.head_pitch)
+            if pitch < least:
+                raise InputError(f"half {half.name}: columns x = {left.x} and x = {right.x} stand {pitch} nm apart, "
+                                 f"closer than {least} nm")
 
 
 def _tap(drawing, y, width, gaps, rules, implant):
@@ -129,8 +179,10 @@ def _tap(drawing, y, width, gaps, rules, implant):
     pieces.append((start, width))
     half_contact = rules["Cnt.a"] // 2
     for x0, x1 in pieces:
+
+        # leave out a piece between close crossings rather than draw Activ below Act.d
         if (x1 - x0) * 2 * TAP_HALF < rules["Act.d"]:
-            raise InputError(f"a tap piece from {x0} to {x1} nm is below Act.d")
+            continue
         drawing.rect(ACTIV, x0, y - TAP_HALF, x1, y + TAP_HALF)
         for centre in range(TAP_CONTACT_PITCH // 2, width, TAP_CONTACT_PITCH):
             if x0 + rules["Cnt.c"] <= centre - half_contact and centre + half_contact <= x1 - rules["Cnt.c"]:
@@ -162,6 +214,37 @@ def check_sides(drawing, width, rules):
                 raise InputError(f"{layer} shape {x0} {y0} {x1} {y1} comes within {clear} nm of a cell side")
 
 
+def _space(name, subcircuit, cell_plan, template, rules, router_rules):
+    """Place and route, widening each pair of columns that the router or the poly heads name, until both halves fit.
+
+    Every round widens at least one pair, so the rounds are bounded by the count of pairs."""
+    wide = {}
+    while True:
+        placement = placer.place(subcircuit, cell_plan, template, wide)
+        drawings, routings, nets, heads, widen = [], [], [], [], {}
+        for index, half in enumerate(placement.halves):
+            try:
+                local, routing, columns, half_heads = draw_half(name, half, placement, template, rules, router_rules)
+            except router.RouteError as error:
+                xs = [column.x for column in half.columns]
+                for left, right in error.pairs:
+                    for pair in range(xs.index(left), xs.index(right)):
+                        if wide.get((index, pair), 0) < router_rules.column_clear:
+                            widen[(index, pair)] = router_rules.column_clear
+                if not widen:
+                    raise
+                break
+            for pair in crowded_heads(half, half_heads, template):
+                widen[(index, pair)] = max(template.head_pitch, wide.get((index, pair), 0))
+            drawings.append(local)
+            routings.append(routing)
+            nets.append(set(columns))
+            heads.append(half_heads)
+        if not widen:
+            return placement, drawings, routings, nets, heads
+        wide.update(widen)
+
+
 def build(name, cell_dir=None, rules=None):
     cell_dir = Path(cell_dir or ROOT / "cells" / name)
     rules = rules or rule_table.load()
@@ -175,14 +258,12 @@ def build(name, cell_dir=None, rules=None):
                     device = next(device for device in subcircuit.devices if device.name == device_name)
                     check_device(device, kind, template, rules)
 
-    placement = placer.place(subcircuit, cell_plan, template)
     router_rules = router.RouterRules.from_rules(rules)
-    drawing, routings, nets = Drawing(), [], []
-    for index, half in enumerate(placement.halves):
-        local, routing, columns = draw_half(name, half, placement, template, rules, router_rules)
+    placement, drawings, routings, nets, heads = _space(name, subcircuit, cell_plan, template, rules, router_rules)
+    check_spacing(placement, heads, routings, template, router_rules)
+    drawing = Drawing()
+    for index, local in enumerate(drawings):
         drawing.merge(local, mirror_y=CELL_HEIGHT if index else None)
-        routings.append(routing)
-        nets.append(set(columns))
     crossing_nets = {net for _, net in placement.crossings}
     for net in sorted(nets[0] & nets[1]):
         if net not in crossing_nets:

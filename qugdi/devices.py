@@ -2,7 +2,8 @@ from collections import defaultdict
 from dataclasses import dataclass
 
 from qugdi import InputError
-from qugdi.layers import ACTIV, CONT, GATPOLY, METAL1
+from qugdi.layers import CONT, GATPOLY, METAL1
+from qugdi.template import HALF_HEIGHT
 
 
 class Drawing:
@@ -50,32 +51,49 @@ def check_device(device, row, template, rules):
                          f"for the {row.upper()} row")
 
 
-def contact_stack(lo, hi, rules):
-    """Bottoms of the contacts that fit in an Activ span, centred, at the least pitch."""
-    size, space, enclosure, grid = rules["Cnt.a"], rules["Cnt.b"], rules["Cnt.c"], rules["Grid"]
+def contact_stack(lo, hi, rules, from_top=False, limit=None):
+    """Bottoms of the contacts that fit in an Activ span at the least pitch, packed against one end.
+
+    limit bounds the Metal1 over them at the other end, but one contact is always kept."""
+    size, space, enclosure = rules["Cnt.a"], rules["Cnt.b"], rules["Cnt.c"]
     room = hi - lo - 2 * enclosure
     if room < size:
         raise InputError(f"an Activ span of {hi - lo} nm holds no contact")
     count = (room - size) // (size + space) + 1
-    total = count * size + (count - 1) * space
-    start = lo + enclosure + ((room - total) // 2) // grid * grid
-    return [start + index * (size + space) for index in range(count)]
+    pitch = size + space
+    if from_top:
+        bottoms = [hi - enclosure - size - index * pitch for index in range(count)]
+        kept = [bottom for bottom in bottoms if limit is None or bottom - rules["M1.c1"] >= limit]
+    else:
+        bottoms = [lo + enclosure + index * pitch for index in range(count)]
+        kept = [bottom for bottom in bottoms if limit is None or bottom + size + rules["M1.c1"] <= limit]
+    return sorted(kept or bottoms[:1])
 
 
-def diffusion_contact(drawing, x, lo, hi, template, rules, grow="up"):
-    """Contacts and their Metal1 strap over one diffusion column; returns the strap's span."""
+def diffusion_contact(drawing, x, lo, hi, template, rules, row):
+    """Contacts and their Metal1 strap over one diffusion column; returns the strap's span.
+
+    The contacts sit at the rail's end of the diffusion and keep their strap out of the band
+    between the rows, where the gate pads of neighbouring columns take their tracks."""
     half_contact = rules["Cnt.a"] // 2
-    bottoms = contact_stack(lo, hi, rules)
+    if row == "n":
+        bottoms = contact_stack(lo, hi, rules, limit=template.n_strap_top)
+    else:
+        bottoms = contact_stack(lo, hi, rules, from_top=True, limit=template.p_strap_bottom)
     for bottom in bottoms:
         drawing.rect(CONT, x - half_contact, bottom, x + half_contact, bottom + rules["Cnt.a"])
     strap_lo = bottoms[0] - rules["M1.c1"]
     strap_hi = bottoms[-1] + rules["Cnt.a"] + rules["M1.c1"]
+    # a strap below the least area grows toward its rail first, as far as the rail's clearance
     short = template.strap_least - (strap_hi - strap_lo)
-    if short > 0:
-        if grow == "up":
-            strap_hi += short
-        else:
-            strap_lo -= short
+    if short > 0 and row == "n":
+        toward_rail = min(short, max(strap_lo - template.strap_floor, 0))
+        strap_lo -= toward_rail
+        strap_hi += short - toward_rail
+    elif short > 0:
+        toward_rail = min(short, max(HALF_HEIGHT - template.strap_floor - strap_hi, 0))
+        strap_hi += toward_rail
+        strap_lo -= short - toward_rail
     return Metal(strap_lo, strap_hi)
 
 
@@ -97,8 +115,3 @@ def gate_pad(drawing, x, y, rules):
 def gate_line(drawing, x, lo, hi, rules):
     half = rules["Gat.a"] // 2
     drawing.rect(GATPOLY, x - half, lo, x + half, hi)
-
-
-def activ(drawing, x0, x1, lo, hi, rules):
-    extension = rules["Cnt.a"] // 2 + rules["Cnt.c"]
-    drawing.rect(ACTIV, x0 - extension, lo, x1 + extension, hi)

@@ -3,14 +3,19 @@ from dataclasses import dataclass
 
 @dataclass(frozen=True)
 class Terminal:
+    """Metal1 of a strap or pad; a pad with slide = (least, greatest centre) may move along its gate."""
+
     net: str
     x: int
     lo: int
     hi: int
+    slide: tuple = None
 
 
 @dataclass(frozen=True)
 class Channel:
+    """One half's routing problem; terminals of the rail nets hold Metal1 but take no trunk."""
+
     cell: str
     half: str
     tracks: tuple
@@ -18,6 +23,7 @@ class Channel:
     pins: dict
     x_min: int
     x_max: int
+    rails: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -78,10 +84,18 @@ class Routing:
     branches: tuple
     tracks_used: int
     assignment: dict
+    pads: dict
 
 
 class RouteError(Exception):
-    """A channel that cannot be routed, or whose input is missing or garbled."""
+    """A channel that cannot be routed, or whose input is missing or garbled.
+
+    pairs names the neighbouring columns, as (left x, right x), whose Metal1 met in height
+    closer than the column clearance; spacing them wider may let the channel route."""
+
+    def __init__(self, message, pairs=()):
+        super().__init__(message)
+        self.pairs = tuple(sorted(set(pairs)))
 
 
 def _spans_clear(a, b, space):
@@ -90,18 +104,19 @@ def _spans_clear(a, b, space):
 
 
 def route(channel, rules):
-    def fail(message):
-        return RouteError(f"{channel.cell} half {channel.half}: {message}")
+    def fail(message, pairs=()):
+        return RouteError(f"{channel.cell} half {channel.half}: {message}", pairs)
 
     _check_input(channel, fail)
-    stacks = _stacks(channel.terminals, rules, fail)
+    stacks, slides = _stacks(channel.terminals, rules, fail)
 
     # nets and their columns
     net_columns = {}
     for x, stack in sorted(stacks.items()):
         for net, _, _ in stack:
             net_columns.setdefault(net, []).append(x)
-    trunk_nets = sorted({net for net, columns in net_columns.items() if len(columns) > 1} | set(channel.pins))
+    trunk_nets = sorted(({net for net, columns in net_columns.items() if len(columns) > 1} | set(channel.pins))
+                        - set(channel.rails))
 
     # doglegs until the constraint graph is acyclic
     cuts = {net: [] for net in trunk_nets}
@@ -115,8 +130,8 @@ def route(channel, rules):
         cuts[net] = sorted(cuts[net] + [x])
 
     spans = {name: _span(name, net, columns, channel, rules, fail) for name, (net, columns) in pieces.items()}
-    metal = {(x, net): (lo, hi) for x, stack in stacks.items() for net, lo, hi in stack}
-    assignment = _assign(channel, rules, stacks, pieces, graph, spans, metal, fail)
+    metal = {(x, net): None if (x, net) in slides else (lo, hi) for x, stack in stacks.items() for net, lo, hi in stack}
+    assignment, pads = _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail)
 
     # results
     trunks = tuple(Trunk(name, assignment[name], *spans[name]) for name in sorted(pieces))
@@ -134,6 +149,7 @@ def route(channel, rules):
         branches=branches,
         tracks_used=len(set(assignment.values())),
         assignment=dict(sorted(assignment.items())),
+        pads=dict(sorted(pads.items())),
     )
 
 
@@ -160,14 +176,24 @@ def _check_input(channel, fail):
         if terminal.lo >= terminal.hi:
             raise fail(f"terminal of {terminal.net} at x = {terminal.x} runs from {terminal.lo} to {terminal.hi}")
 
+        if terminal.slide is not None:
+            slide = terminal.slide
+            if (not isinstance(slide, tuple) or len(slide) != 2 or not all(_is_integer(value) for value in slide)
+                    or slide[0] > slide[1]):
+                raise fail(f"terminal of {terminal.net} at x = {terminal.x} has a garbled slide {slide!r}")
+
         # the router names dogleg pieces NET/1, NET/2, so a slash in a net name could clash
         if "/" in terminal.net:
             raise fail(f"net name {terminal.net} holds '/', which names dogleg pieces")
 
     if not isinstance(channel.pins, dict) or not all(isinstance(net, str) for net in channel.pins):
         raise fail(f"garbled pins {channel.pins!r}")
+    if not isinstance(channel.rails, (tuple, list)) or not all(isinstance(net, str) for net in channel.rails):
+        raise fail(f"garbled rails {channel.rails!r}")
     nets = {terminal.net for terminal in channel.terminals}
     for net, least in sorted(channel.pins.items()):
+        if net in channel.rails:
+            raise fail(f"pin {net} is a rail net")
         if net not in nets:
             raise fail(f"pin {net} has no terminal")
         if not _is_integer(least) or least <= 0:
@@ -177,25 +203,25 @@ def _check_input(channel, fail):
 
 
 def _stacks(terminals, rules, fail):
-    """Merged Metal1 extents of each column, (net, lo, hi) from the bottom up."""
-    extents = {}
+    """Merged Metal1 extents of each column, (net, lo, hi) from the bottom up, and the pads that slide."""
+    extents, slides = {}, {}
     for terminal in terminals:
         key = (terminal.x, terminal.net)
         lo, hi = extents.get(key, (terminal.lo, terminal.hi))
         extents[key] = (min(lo, terminal.lo), max(hi, terminal.hi))
+        if terminal.slide is not None:
+            slides[key] = ((terminal.lo + terminal.hi) // 2, *terminal.slide, (terminal.hi - terminal.lo) // 2)
     stacks = {}
     for (x, net), (lo, hi) in sorted(extents.items()):
         stacks.setdefault(x, []).append((net, lo, hi))
     for stack in stacks.values():
         stack.sort(key=lambda item: (item[1], item[0]))
-
-    # column pitch
-    columns = sorted(stacks)
-    for left, right in zip(columns, columns[1:]):
-        if right - left < rules.column_clear:
-            raise fail(f"columns x = {left} and x = {right} are closer than {rules.column_clear} nm")
+    for x, net in sorted(slides):
+        if len(stacks[x]) > 1 or sum(1 for terminal in terminals if (terminal.x, terminal.net) == (x, net)) > 1:
+            raise fail(f"the pad of {net} at x = {x} slides, so it must be the only terminal of its column")
 
     # nets within a column
+    columns = sorted(stacks)
     for x in columns:
         for (lower, lower_lo, lower_hi), (upper, upper_lo, upper_hi) in zip(stacks[x], stacks[x][1:]):
             if upper_lo <= lower_hi:
@@ -208,7 +234,26 @@ def _stacks(terminals, rules, fail):
                     f"column x = {x} cannot be routed: {lower} ends at {lower_hi} and {upper} "
                     f"begins at {upper_lo}, closer than {rules.m1_space} nm"
                 )
-    return stacks
+
+    # neighbouring columns closer than the clearance must keep their Metal1 apart in height
+    pairs = []
+    near = [(left, right) for left in columns for right in columns if 0 < right - left < rules.column_clear]
+    for left, right in near:
+        for net, lo, hi in stacks[left]:
+            for other, other_lo, other_hi in stacks[right]:
+                if ((left, net) in slides or (right, other) in slides or net == other
+                        or _apart((lo, hi), (other_lo, other_hi), rules.m1_space)):
+                    continue
+                pairs.append((left, right))
+    if pairs:
+        names = ", ".join(f"x = {left} and x = {right}" for left, right in sorted(set(pairs)))
+        raise fail(f"columns {names} are closer than {rules.column_clear} nm and their Metal1 meets in height",
+                   pairs)
+    return stacks, slides
+
+
+def _apart(a, b, space):
+    return a[1] + space <= b[0] or b[1] + space <= a[0]
 
 
 def _pieces(net_columns, cuts):
@@ -326,43 +371,127 @@ def _predecessors(graph, pieces):
     return found
 
 
-def _fits(net, columns, y, stacks, metal, rules):
+def _grown(key, y, metal, slides, rules):
+    """Metal1 of a column's net once it holds a via on track y, and the centre of a pad that slides."""
+    if metal[key] is None:
+        _, least, greatest, half = slides[key]
+        centre = min(max(y, least), greatest)
+        return (min(centre - half, y - rules.pad_half), max(centre + half, y + rules.pad_half)), centre
+    lo, hi = metal[key]
+    return (min(lo, y - rules.pad_half), max(hi, y + rules.pad_half)), None
+
+
+def _fits(net, columns, y, stacks, slides, metal, rules):
+    """Whether a piece may take track y: (its own columns allow it, neighbouring pairs that forbid it)."""
+    blocked = []
     for x in columns:
-        lo, hi = metal[(x, net)]
-        lo, hi = min(lo, y - rules.pad_half), max(hi, y + rules.pad_half)
+        (lo, hi), _ = _grown((x, net), y, metal, slides, rules)
         stack = stacks[x]
         index = next(position for position, item in enumerate(stack) if item[0] == net)
-        if index + 1 < len(stack) and metal[(x, stack[index + 1][0])][0] - hi < rules.m1_space:
-            return False
-        if index > 0 and lo - metal[(x, stack[index - 1][0])][1] < rules.m1_space:
-            return False
-    return True
+        if index + 1 < len(stack):
+            above = metal[(x, stack[index + 1][0])]
+            if above is not None and above[0] - hi < rules.m1_space:
+                return False, ()
+        if index > 0:
+            below = metal[(x, stack[index - 1][0])]
+            if below is not None and lo - below[1] < rules.m1_space:
+                return False, ()
+        for other_x in stacks:
+            if other_x == x or abs(other_x - x) >= rules.column_clear:
+                continue
+            for other, _, _ in stacks[other_x]:
+                placed = metal[(other_x, other)]
+                if other != net and placed is not None and not _apart((lo, hi), placed, rules.m1_space):
+                    blocked.append((min(x, other_x), max(x, other_x)))
+    return True, tuple(blocked)
 
 
-def _assign(channel, rules, stacks, pieces, graph, spans, metal, fail):
-    """Constrained left-edge from the top track down; metal grows by the via pads placed."""
+def _growth(net, columns, y, slides, metal, rules):
+    """How much the piece's Metal1 must grow, over all its columns, to hold vias on track y."""
+    total = 0
+    for x in columns:
+        (lo, hi), _ = _grown((x, net), y, metal, slides, rules)
+        if (x, net) in slides:
+            total += hi - lo - 2 * slides[(x, net)][3]
+        else:
+            total += hi - lo - (metal[(x, net)][1] - metal[(x, net)][0])
+    return total
+
+
+def _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail):
+    """Constrained left-edge from the top track down; metal grows by the via pads placed.
+
+    A piece first reaches only the tracks that its own straps and pads cover, and waits for them
+    while one lies ahead. Each pass that leaves it over lets it reach the tracks of the next least
+    growth, so the passes are bounded by the count of pieces times the count of tracks."""
     predecessors = _predecessors(graph, pieces)
     order = sorted(pieces, key=lambda name: (spans[name][0], name))
-    assignment = {}
-    for y in sorted(channel.tracks, reverse=True):
-        if len(assignment) == len(pieces):
+    tracks = sorted(channel.tracks, reverse=True)
+    growth = {name: {y: _growth(*pieces[name], y, slides, metal, rules) for y in tracks} for name in pieces}
+    levels = {name: sorted(set(growth[name].values())) for name in pieces}
+    level = {name: 0 for name in pieces}
+    start = dict(metal)
+    while True:
+        reach = {name: [y for y in tracks if growth[name][y] <= levels[name][level[name]]] for name in pieces}
+        metal.clear()
+        metal.update(start)
+        assignment, centres = {}, {}
+        for y in tracks:
+            if len(assignment) == len(pieces):
+                break
+            on_track = []
+            for name in order:
+                if name in assignment or not predecessors[name] <= assignment.keys():
+                    continue
+                if y not in reach[name] and any(track < y for track in reach[name]):
+                    continue
+                if not all(_spans_clear(spans[name], spans[other], rules.trunk_space) for other in on_track):
+                    continue
+                net, columns = pieces[name]
+                fits, blocked = _fits(net, columns, y, stacks, slides, metal, rules)
+                if not fits or blocked:
+                    continue
+                assignment[name] = y
+                on_track.append(name)
+                for x in columns:
+                    metal[(x, net)], centre = _grown((x, net), y, metal, slides, rules)
+                    if centre is not None:
+                        centres[(x, net)] = centre
+        left_over = sorted(set(pieces) - assignment.keys())
+        waited = [name for name in left_over if level[name] + 1 < len(levels[name])]
+        if not waited:
             break
-        on_track = []
-        for name in order:
-            if name in assignment or not predecessors[name] <= assignment.keys():
-                continue
-            if not all(_spans_clear(spans[name], spans[other], rules.trunk_space) for other in on_track):
-                continue
-            net, columns = pieces[name]
-            if not _fits(net, columns, y, stacks, metal, rules):
-                continue
-            assignment[name] = y
-            on_track.append(name)
-            for x in columns:
-                lo, hi = metal[(x, net)]
-                metal[(x, net)] = (min(lo, y - rules.pad_half), max(hi, y + rules.pad_half))
+        for name in waited:
+            level[name] += 1
 
-    left_over = sorted(set(pieces) - assignment.keys())
     if left_over:
-        raise fail(f"{len(channel.tracks)} tracks are not enough; left over: {', '.join(left_over)}")
-    return assignment
+        raise fail(f"{len(channel.tracks)} tracks are not enough; left over: {', '.join(left_over)}",
+                   _blocking(left_over, channel, rules, stacks, slides, pieces, spans, metal, assignment))
+
+    # pads of nets without a trunk stay where they were drawn
+    for key, (home, _, _, half) in slides.items():
+        if metal[key] is None:
+            metal[key] = (home - half, home + half)
+            centres[key] = home
+    return assignment, centres
+
+
+def _blocking(left_over, channel, rules, stacks, slides, pieces, spans, metal, assignment):
+    """For each piece left over, the neighbouring pairs that alone kept it off its best track."""
+    pairs = []
+    for name in left_over:
+        net, columns = pieces[name]
+        best = None
+        for y in sorted(channel.tracks, reverse=True):
+            others = [other for other, track in assignment.items() if track == y]
+            if not all(_spans_clear(spans[name], spans[other], rules.trunk_space) for other in others):
+                continue
+            fits, blocked = _fits(net, columns, y, stacks, slides, metal, rules)
+            if not fits:
+                continue
+            rank = (len(set(blocked)), _growth(net, columns, y, slides, metal, rules))
+            if best is None or rank < best[0]:
+                best = (rank, blocked)
+        if best:
+            pairs.extend(best[1])
+    return pairs

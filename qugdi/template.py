@@ -27,12 +27,22 @@ class Template:
     n_pad: int
     p_pad: int
     pad_half: int
+    head_half: int
+    activ_reach: int
+    activ_extension: int
     column_pitch: int
+    contact_pitch: int
+    poly_pitch: int
+    head_pitch: int
     break_pitch: int
     first_column: int
     tracks: tuple
     strap_least: int
+    strap_floor: int
+    n_strap_top: int
+    p_strap_bottom: int
     trunk_least: int
+    grid: int
 
 
 def _grid(value, grid):
@@ -49,11 +59,16 @@ def make(rules):
     p_pad = n_pad + contact + 2 * rules["Cnt.d"] + rules["Gat.b"]
     p_bottom = p_pad + contact // 2 + rules["Cnt.e"]
 
+    # columns whose Metal1 meets in height, then columns whose Metal1 does not
     via = rules["V1.a"]
     bar = via + 2 * rules["V1.c"]
-    column_pitch = max(via + rules["V1.b"], bar + rules["M1.b"],
-                       contact // 2 + rules["Cnt.f"] + rules["Gat.a"] // 2)
-    break_pitch = max(contact + 2 * rules["Cnt.c"] + rules["Act.b"], column_pitch)
+    column_pitch = max(via + rules["V1.b"], bar + rules["M1.b"])
+    head_half = contact // 2 + rules["Cnt.d"]
+    contact_pitch = _grid(contact // 2 + rules["Cnt.f"] + rules["Gat.a"] // 2, rules["Grid"])
+    poly_pitch = _grid(max(rules["Gat.a"] + rules["Gat.b"], head_half + rules["Gat.b"] + rules["Gat.a"] // 2),
+                       rules["Grid"])
+    head_pitch = 2 * head_half + rules["Gat.b"]
+    break_pitch = contact + 2 * rules["Cnt.c"] + rules["Act.b"]
     first_column = _grid(EDGE_CLEARANCE + contact // 2 + rules["Cnt.c"], rules["Grid"])
 
     via_pad = via // 2 + rules["V1.c1"]
@@ -62,11 +77,20 @@ def make(rules):
     tracks = tuple(y for y in range(0, HALF_HEIGHT, TRACK_PITCH) if low <= y <= high)
 
     strap_least = _grid(-(-rules["M1.d"] // bar), rules["Grid"])
+
+    # straps stay clear of a via on any track between the rows, so that a gate pad there may stand close
+    between = [y for y in tracks if n_bottom + N_WIDTH_MAX <= y <= p_bottom]
+    pad_metal = max(via_pad, strap_least // 2)
+    n_strap_top = between[0] - pad_metal - rules["M1.b"]
+    p_strap_bottom = between[-1] + pad_metal + rules["M1.b"]
+    strap_floor = RAIL_HALF + rules["M1.b"]
     trunk_least = max(_grid(-(-rules["M2.d"] // rules["M2.a"]), rules["Grid"]),
                       2 * rules["V2.a"] + rules["V2.b"] + 2 * rules["M2.c1"])
     return Template(n_bottom, N_WIDTH_MAX, p_top, p_top - p_bottom, n_pad, p_pad,
-                    contact // 2 + rules["M1.c1"], column_pitch, break_pitch, first_column,
-                    tracks, strap_least, trunk_least)
+                    contact // 2 + rules["M1.c1"], head_half, contact // 2 + rules["Cnt.c"],
+                    rules["Act.c"] + rules["Gat.a"] // 2, column_pitch, contact_pitch, poly_pitch, head_pitch,
+                    break_pitch, first_column,
+                    tracks, strap_least, strap_floor, n_strap_top, p_strap_bottom, trunk_least, rules["Grid"])
 
 
 def mirror(y):

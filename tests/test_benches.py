@@ -15,7 +15,7 @@ REVIEW_LEVELS = {
     1.2: {"one_100ps": 0.63, "one_1ns": 0.76, "zero_100ps": 0.62, "zero_1ns": 0.46},
 }
 
-# the plan of qugdi_fa_cmos28_1 gives this bound as the reason for MPCO's width
+# the plan of qugdi_fa_cmos28_1 gives this bound for one bit at 1.2 V
 BALANCE_PS = 6.0
 
 

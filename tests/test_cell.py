@@ -5,8 +5,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from qugdi import InputError, cell, devices, layers, netlist, rules as rule_table, template as templates
-from qugdi.router import Trunk
+from qugdi import InputError, cell, devices, layers, netlist, placer, rules as rule_table, template as templates
+from qugdi.router import Branch, RouterRules, Routing, Trunk
 from qugdi.template import CELL_HEIGHT, HALF_HEIGHT, RAIL_HALF
 from tests.conftest import CELL, ROOT
 
@@ -115,23 +115,68 @@ def test_metal_near_a_side_is_refused(layer, clear, side, past):
             cell.check_sides(drawing, 4800, RULES)
 
 
-def test_tap_piece_below_act_d_is_refused():
+def test_tap_piece_below_act_d_is_left_out():
     clear = RULES["Gat.a"] // 2 + RULES["Gat.d"]
 
     # an Act.d of 120000 nm2 makes the least piece a whole 400 nm, so the equal case can be drawn
     rules = dict(RULES.values, **{"Act.d": 120000})
-    cell._tap(devices.Drawing(), 0, 4800, [400 + clear], rules, implant=True)
-    with pytest.raises(InputError, match="Act.d"):
-        cell._tap(devices.Drawing(), 0, 4800, [400 + clear - 5], rules, implant=True)
+    for gap, drawn in ((400, True), (395, False)):
+        drawing = devices.Drawing()
+        cell._tap(drawing, 0, 4800, [gap + clear], rules, implant=True)
+        pieces = [(x0, x1) for x0, _, x1, _ in drawing.shapes[layers.ACTIV]]
+        assert ((0, gap) in pieces) == drawn
+        assert (gap + 2 * clear, 4800) in pieces
 
 
 @pytest.mark.parametrize("hi, count", [(300, 1), (295, 0), (640, 2), (635, 1)])
-def test_contact_stack_limits(hi, count):
+@pytest.mark.parametrize("from_top", [False, True])
+def test_contact_stack_limits(hi, count, from_top):
     if count:
-        assert len(devices.contact_stack(0, hi, RULES)) == count
+        assert len(devices.contact_stack(0, hi, RULES, from_top)) == count
     else:
         with pytest.raises(InputError, match="holds no contact"):
-            devices.contact_stack(0, hi, RULES)
+            devices.contact_stack(0, hi, RULES, from_top)
+
+
+# contacts at 70 and 410 leave Metal1 to 620 at the bottom; from the top, the lowest contact
+# sits at 1000 - 70 - 160 - 340 = 430 under Metal1 from 380
+@pytest.mark.parametrize("from_top, limit, bottoms", [
+    (False, 620, [70, 410]), (False, 615, [70]), (False, 100, [70]),
+    (True, 380, [430, 770]), (True, 385, [770]), (True, 900, [770]),
+])
+def test_contact_stack_keeps_to_its_limit_from_the_rail_end(from_top, limit, bottoms):
+    assert devices.contact_stack(0, 1000, RULES, from_top, limit) == bottoms
+
+
+def _spaced(kinds, pitch, metal, heads):
+    columns = (placer.Column(kinds[0], 1000), placer.Column(kinds[1], 1000 + pitch))
+    half = placer.HalfPlacement("lower", (), 6, (), (), (), columns)
+    branches = (Branch("A", 1000, *metal[0]), Branch("B", 1000 + pitch, *metal[1]))
+    drawn = [(column.x, y) for column, y in zip(columns, heads)]
+    return placer.Placement(4800, (half,), ()), [drawn], [Routing((), (), branches, 0, {}, {})]
+
+
+APART = ((550, 930), (1110, 1540))
+MEETING = ((550, 930), (1105, 1540))
+
+
+# heads are the y of the poly heads of two gate columns, 480 nm the least between them
+@pytest.mark.parametrize("kinds, metal, heads, least", [
+    (("contact", "gate"), APART, (), 255),
+    (("gate", "contact"), APART, (), 255),
+    (("contact", "gate"), APART[::-1], (), 255),
+    (("contact", "gate"), MEETING, (), 410),
+    (("gate", "contact"), MEETING[::-1], (), 410),
+    (("gate", "gate"), APART, (1325, 1805), 395),
+    (("gate", "gate"), APART, (1325, 1800), 480),
+    (("gate", "gate"), APART, (1800, 1325), 480),
+    (("contact", "contact"), APART, (), 510),
+])
+def test_column_spacing_guard(kinds, metal, heads, least):
+    router_rules = RouterRules.from_rules(RULES)
+    cell.check_spacing(*_spaced(kinds, least, metal, heads), TEMPLATE, router_rules)
+    with pytest.raises(InputError, match=f"closer than {least} nm"):
+        cell.check_spacing(*_spaced(kinds, least - 5, metal, heads), TEMPLATE, router_rules)
 
 
 # the lowest track lies M1.b + a via pad above the rail's edge, 840 nm with M1.b at 475 nm

@@ -208,43 +208,44 @@ def diffusion_area(value):
 
 
 def test_antenna_areas_of_the_28t_cell():
-    subcircuit, _, _, drawing = cells.build(CELL)
+    subcircuit, placement, _, drawing = cells.build(CELL)
     lef = macro(cells.to_gdstk(CELL, drawing), [(port, subcircuit.directions[port]) for port in subcircuit.ports])
     rules = rule_table.load()  # nm, nm2
-    widths = {"MNC1": 740, "MNC4": 740, "MNS1": 740, "MNS5": 740,   # plan.toml [width]
-              "MPC1": 1160, "MPC4": 1160, "MPS1": 1160, "MPS5": 1160,
-              "MNCO": 740, "MPCO": 850}
+    widths = {"MNC1": 740, "MNC4": 300, "MNS1": 300, "MNS5": 300,   # plan.toml [width]
+              "MPC1": 1160, "MPC4": 300, "MPS1": 300, "MPS5": 300,
+              "MNCO": 730, "MPCO": 880}
     planned = tomllib.loads((ROOT / "cells" / CELL / "plan.toml").read_text())["width"]
     assert {name: round(planned[name] * 1000) for name in widths} == widths
     assert {device.name: device.width for device in subcircuit.devices if device.name in widths} == widths
 
-    # A is the gate of four NMOS at 0.74 um and four PMOS at 1.16 um (the .cdl), all drawn at
-    # L = Gat.a = 0.13 um: (4 x 0.74 + 4 x 1.16) x 0.13 = 0.988 um2
+    # A is the gate of MNC1 and MPC1 at the rows' widths, 0.74 and 1.16 um, and of six devices at
+    # the least width, 0.30 um (the .cdl), all drawn at L = Gat.a = 0.13 um:
+    # (0.74 + 1.16 + 6 x 0.30) x 0.13 = 0.481 um2
     a_gates = {"MNC1", "MNC4", "MNS1", "MNS5", "MPC1", "MPC4", "MPS1", "MPS5"}
     assert {device.name for device in subcircuit.devices if device.gate == "A"} == a_gates
     assert rules["Gat.a"] == 130
-    assert sum(widths[name] for name in a_gates) * rules["Gat.a"] == 988_000
-    assert antenna(lef, "A") == gate_area("0.988")
+    assert sum(widths[name] for name in a_gates) * rules["Gat.a"] == 481_000
+    assert antenna(lef, "A") == gate_area("0.481")
 
-    # CO is the drain of MNCO (0.74 um) and MPCO (0.85 um). Both sit in slot 2 of the carry half,
-    # behind two empty slots, so CO's diffusion is the outer end of its Activ island:
-    #   Activ beyond the contact column's centre, Cnt.a / 2 + Cnt.c = 0.08 + 0.07 = 0.15 um
-    #   (devices.activ), plus the column pitch from the contact's centre to the gate's,
-    #   max(V1.a + V1.b, V1.a + 2 V1.c + M1.b, Cnt.a / 2 + Cnt.f + Gat.a / 2)
-    #   = max(0.41, 0.39, 0.255) = 0.41 um (template.make), less half the gate, Gat.a / 2 = 0.065 um:
-    #   0.15 + 0.41 - 0.065 = 0.495 um, as drawn in the GDS (1.75 to 2.245 um).
-    # (0.74 + 0.85) x 0.495 = 0.78705 um2, to four decimals 0.7871 um2
+    # CO is the drain of MNCO (0.73 um) and MPCO (0.88 um), at the outer end of its Activ island.
+    # The Activ runs past the contact column's centre by Cnt.a / 2 + Cnt.c = 0.08 + 0.07 = 0.15 um,
+    # and the gate stands 0.41 um (V1.a + V1.b) from the contact, because CO's Metal1 runs the
+    # height of the half beside CON's gate pad; less half the gate, Gat.a / 2 = 0.065 um:
+    #   0.15 + 0.41 - 0.065 = 0.495 um.
+    # (0.73 + 0.88) x 0.495 = 0.79695 um2, to four decimals 0.797 um2
     assert {device.name for device in subcircuit.devices if "CO" in (device.drain, device.source)} == {"MNCO", "MPCO"}
     extension = rules["Cnt.a"] // 2 + rules["Cnt.c"]
-    pitch = max(rules["V1.a"] + rules["V1.b"], rules["V1.a"] + 2 * rules["V1.c"] + rules["M1.b"],
-                rules["Cnt.a"] // 2 + rules["Cnt.f"] + rules["Gat.a"] // 2)
+    pitch = rules["V1.a"] + rules["V1.b"]
+    carry = placement.halves[0]
+    assert [column.kind for column in carry.columns[:2]] == ["contact", "gate"]
+    assert carry.columns[1].x - carry.columns[0].x == pitch
     length = extension + pitch - rules["Gat.a"] // 2
     assert (extension, pitch, length) == (150, 410, 495)
-    assert (widths["MNCO"] + widths["MPCO"]) * length == 787_050
-    assert antenna(lef, "CO") == diffusion_area("0.7871")
+    assert (widths["MNCO"] + widths["MPCO"]) * length == 796_950
+    assert antenna(lef, "CO") == diffusion_area("0.797")
 
     assert antenna(lef, "VDD") == antenna(lef, "VSS") == []
-    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.988 LAYER Metal2 ;\n    PORT\n" in lef
+    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.481 LAYER Metal2 ;\n    PORT\n" in lef
 
 
 # A 0.7 um wide strip of Activ; each gate L x 0.7 um

@@ -48,9 +48,40 @@ def _cell(widths):
 
 
 @pytest.mark.parametrize("widths", [((500, 740), (740, 500)), ((740, 500), (500, 740))])
-def test_shared_contact_takes_the_wider_device(widths):
+def test_shared_contact_takes_the_narrower_device(widths):
     placement = placer.place(*_cell(widths), TEMPLATE)
-    for half in placement.halves:
-        shared = [contact for contact in half.contacts if contact.net == "VSS"]
-        assert len(shared) == 1
-        assert shared[0].width == 740
+    for half, (left, right) in zip(placement.halves, widths):
+        (shared,) = [contact for contact in half.contacts if contact.net == "VSS"]
+        assert shared.width == 500
+
+        # the wider device's Activ ends its drain extension past its gate, the narrower one's encloses the contact
+        islands = sorted((island for island in half.islands if island.row == "n"), key=lambda island: island.x0)
+        gates = [gate.x for gate in half.gates]
+        if left > right:
+            assert islands[0].x1 == gates[0] + TEMPLATE.activ_extension
+            assert islands[1].x0 == shared.x - TEMPLATE.activ_reach
+        else:
+            assert islands[1].x0 == gates[1] - TEMPLATE.activ_extension
+            assert islands[0].x1 == shared.x + TEMPLATE.activ_reach
+        assert gates[1] - gates[0] == 2 * TEMPLATE.contact_pitch
+
+
+def _series(widths):
+    """A half of two NMOS in series on an internal node, with a P row of matching inverters."""
+    devices = [netlist.Device("MN1", "n", "x", "a", "VSS", "VSS", widths[0], 130, 1),
+               netlist.Device("MN2", "n", "y", "b", "x", "VSS", widths[1], 130, 1),
+               netlist.Device("MP1", "p", "y", "a", "VDD", "VDD", 1000, 130, 1),
+               netlist.Device("MP2", "p", "y", "b", "VDD", "VDD", 1000, 130, 1)]
+    half = plan.Half("lower", ("MN1", "MN2"), ("MP1", "MP2"), (), 6)
+    upper = plan.Half("upper", (".", "."), (".", "."), (), 6)
+    return (netlist.Subcircuit("qugdi_test", ("a", "b", "y"), {}, tuple(devices), "test.cdl"),
+            plan.Plan("qugdi_test", {}, (half, upper), "plan.toml"))
+
+
+@pytest.mark.parametrize("widths, contacted", [((500, 500), False), ((500, 505), True), ((505, 500), True)])
+def test_an_internal_node_goes_uncontacted_only_between_equal_widths(widths, contacted):
+    subcircuit, cell_plan = _series(widths)
+    assert ("x" in placer.internal_nets(subcircuit)) != contacted
+    placement = placer.place(subcircuit, cell_plan, TEMPLATE)
+    lower = placement.halves[0]
+    assert any(contact.net == "x" for contact in lower.contacts) == contacted

@@ -39,7 +39,12 @@ def check(routing, channel):
         assert branch.lo <= via.y - RULES.pad_half and via.y + RULES.pad_half <= branch.hi
     for terminal in channel.terminals:
         branch = branches[(terminal.x, terminal.net)]
-        assert branch.lo <= terminal.lo and terminal.hi <= branch.hi
+        lo, hi = terminal.lo, terminal.hi
+        if terminal.slide:
+            centre = routing.pads[(terminal.x, terminal.net)]
+            assert terminal.slide[0] <= centre <= terminal.slide[1]
+            lo, hi = centre - (hi - lo) // 2, centre + (hi - lo) // 2
+        assert branch.lo <= lo and hi <= branch.hi
 
     # every column of a multi-column net joined through its pieces
     for net in {terminal.net for terminal in channel.terminals}:
@@ -99,7 +104,7 @@ def test_cycle_broken_by_dogleg():
     assert [(trunk.net, trunk.x0, trunk.x1) for trunk in routing.trunks] == [
         ("A/1", -145, 645), ("A/2", 355, 1145), ("B", -145, 1145)]
     (split,) = [branch for branch in routing.branches if branch.x == 500]
-    assert split.lo == routing.assignment["A/2"] - 145 and split.hi == routing.assignment["A/1"] + 145
+    assert split.lo == routing.assignment["A/2"] - 145 and split.hi == max(3300, routing.assignment["A/1"] + 145)
 
 
 def test_cycle_without_dogleg_column():
@@ -167,7 +172,6 @@ def test_trunk_may_end_on_the_range():
 
 
 @pytest.mark.parametrize("terminals, settings, message", [
-    ([("A", 0, 500, 800), ("A", 409, 500, 800)], {}, "columns x = 0 and x = 409 are closer than 410 nm"),
     ([("A", 0, 500, 800), ("B", 0, 979, 1200)], {}, "column x = 0 cannot be routed: A ends at 800"),
     ([("A", 0, 100, 200), ("A", 0, 900, 1000), ("B", 0, 450, 550)], {}, "A from 100 to 1000 and B from 450"),
     ([("A", 0, 800, 500)], {}, "terminal of A at x = 0 runs from 800 to 500"),
@@ -189,6 +193,118 @@ def test_garbled_input(terminals, settings, message):
     with pytest.raises(RouteError, match="qugdi_test half sum: ") as error:
         route(channel(*terminals, **settings), RULES)
     assert message in str(error.value)
+
+
+@pytest.mark.parametrize("gap, good", [(180, True), (179, False)])
+@pytest.mark.parametrize("lower_left", [True, False])
+def test_close_columns_keep_their_metal1_apart_in_height(gap, good, lower_left):
+    lower, upper = (0, 255) if lower_left else (255, 0)
+    case = channel(("A", lower, 500, 800), ("B", upper, 800 + gap, 1200), ("A", 1000, 500, 800),
+                   ("B", 1255, 800 + gap, 1200))
+    if good:
+        check(route(case, RULES), case)
+    else:
+        with pytest.raises(RouteError, match="closer than 410 nm and their Metal1 meets in height") as error:
+            route(case, RULES)
+        assert error.value.pairs == ((0, 255), (1000, 1255))
+
+
+@pytest.mark.parametrize("pitch, good", [(410, True), (409, False)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_columns_whose_metal1_meets_keep_the_via_pitch(pitch, good, reverse):
+    terminals = [("A", 0, 500, 800), ("B", pitch, 500, 800)]
+    case = channel(*(reversed(terminals) if reverse else terminals))
+    if good:
+        check(route(case, RULES), case)
+    else:
+        with pytest.raises(RouteError, match=f"columns x = 0 and x = {pitch} are closer than 410 nm") as error:
+            route(case, RULES)
+        assert error.value.pairs == ((0, pitch),)
+
+
+def test_a_close_neighbour_keeps_a_piece_off_the_nearer_track():
+    # B takes 980 first; A's pad stands 255 from B's strap, so 1400 would bring its Metal1 within
+    # 35 nm of B's, and A goes on to 1820
+    case = channel(("B", 0, 550, 1150), ("B", 1500, 550, 1150), ("A", 255, 785, 1215, (1000, 3000)),
+                   ("A", 2000, 550, 1150))
+    routing = route(case, RULES)
+    check(routing, case)
+    assert routing.assignment == {"A": 1820, "B": 980}
+    (pad,) = [branch for branch in routing.branches if branch.x == 255]
+    assert pad.lo - 1150 >= RULES.m1_space
+
+
+def test_a_piece_kept_off_every_track_names_the_pair_to_widen():
+    case = channel(("B", 0, 550, 3190), ("B", 1500, 550, 1150), ("A", 255, 785, 1215, (1000, 3000)),
+                   ("A", 2000, 550, 1150))
+    with pytest.raises(RouteError, match="left over: A") as error:
+        route(case, RULES)
+    assert error.value.pairs == ((0, 255),)
+    wider = channel(("B", 0, 550, 3190), ("B", 1500, 550, 1150), ("A", 410, 785, 1215, (1000, 3000)),
+                    ("A", 2000, 550, 1150))
+    check(route(wider, RULES), wider)
+
+
+def test_close_columns_of_one_net_may_meet():
+    case = channel(("A", 0, 500, 800), ("A", 255, 500, 800))
+    check(route(case, RULES), case)
+
+
+# N1 and N2 straps cover only track 980 and P straps only 2660; plain left-edge from the top
+# would put N1 on 3920 and branch it across the channel
+PREFERRED = (
+    ("N1", 0, 550, 1150), ("N1", 1000, 550, 1150),
+    ("N2", 500, 550, 1150), ("N2", 1500, 550, 1150),
+    ("P", 250, 2250, 3190), ("P", 1250, 2250, 3190),
+)
+
+
+def test_each_piece_takes_a_track_its_own_straps_cover_then_the_nearest():
+    case = channel(*PREFERRED)
+    routing = route(case, RULES)
+    check(routing, case)
+
+    # N2 finds 980 taken, and 560 needs less growth than 1400
+    assert routing.assignment == {"N1": 980, "N2": 560, "P": 2660}
+    lengths = {branch.x: branch.hi - branch.lo for branch in routing.branches}
+    assert lengths[0] == lengths[1000] == 600
+    assert lengths[500] == lengths[1500] == 1150 - (560 - 145)
+    assert lengths[250] == lengths[1250] == 3190 - 2250
+
+
+@pytest.mark.parametrize("slide, centre", [((1000, 2800), 2660), ((2700, 2800), 2700), ((1000, 2500), 2500)])
+def test_a_pad_slides_to_its_track_within_its_range(slide, centre):
+    case = channel(("G", 0, 1385, 1815, slide), ("G", 1000, 2250, 3190), ("G", 2000, 2250, 3190))
+    routing = route(case, RULES)
+    check(routing, case)
+    assert routing.assignment["G"] == 2660
+    assert routing.pads == {(0, "G"): centre}
+    (pad,) = [branch for branch in routing.branches if branch.x == 0]
+    assert (pad.lo, pad.hi) == (min(centre - 215, 2660 - 145), max(centre + 215, 2660 + 145))
+
+
+def test_a_sliding_pad_must_stand_alone_in_its_column():
+    case = channel(("G", 0, 1385, 1815, (1000, 2000)), ("H", 0, 2300, 2600), ("G", 1000, 550, 1150))
+    with pytest.raises(RouteError, match="the pad of G at x = 0 slides"):
+        route(case, RULES)
+
+
+@pytest.mark.parametrize("slide", [(2000, 1000), (1000,), [1000, 2000], (1000.0, 2000)])
+def test_a_garbled_slide_is_refused(slide):
+    with pytest.raises(RouteError, match="garbled slide"):
+        route(channel(("G", 0, 1385, 1815, slide), ("G", 1000, 550, 1150)), RULES)
+
+
+def test_rail_nets_hold_metal1_and_take_no_trunk():
+    case = Channel("qugdi_test", "sum", TRACKS, (Terminal("VSS", 0, 0, 900), Terminal("VSS", 1000, 0, 900),
+                                                 Terminal("A", 255, 1400, 1700), Terminal("A", 1255, 1400, 1700)),
+                   {}, -1000, 10000, ("VSS",))
+    routing = route(case, RULES)
+    assert [trunk.net for trunk in routing.trunks] == ["A"]
+    assert routing.assignment["A"] >= 900 + 180 + 145
+    with pytest.raises(RouteError, match="pin VSS is a rail net"):
+        route(Channel(case.cell, case.half, case.tracks, case.terminals, {"VSS": 500}, case.x_min, case.x_max,
+                      case.rails), RULES)
 
 
 def test_terminal_of_another_type_is_refused():

@@ -10,7 +10,7 @@ The library now holds one cell.
 
 | cell | function | devices | size |
 |---|---|---|---|
-| qugdi_fa_cmos28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28, mirror static CMOS | 7.20 x 7.56 um |
+| qugdi_fa_cmos28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28, mirror static CMOS, sized carry first | 5.28 x 7.56 um |
 
 Everything the architecture lists and that is not built yet is a row of `signoff/pending`.
 
@@ -60,43 +60,42 @@ prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 
 | figure | qugdi_fa_cmos28_1 | run |
 |---|---|---|
-| area | 54.43 um2 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
-| wiring capacitance | 15.30 fF | `make check`, figure wiring_fF (pex) |
+| area | 39.92 um2 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
+| wiring capacitance | 11.50 fF | `make check`, figure wiring_fF (pex) |
 | tracks used | 5 of 6 in each half | `make`, the line that `python3 -m qugdi.cell` prints |
-| CI to CO, A = 1, B = 0 | 159.6 ps rising, 154.4 ps falling | `make carry-balance` |
-| CI to CO, A = 0, B = 1 | 157.3 ps rising, 155.0 ps falling | `make carry-balance` |
+| CI to CO, A = 1, B = 0 | 103.6 ps rising, 105.2 ps falling | `make carry-balance` |
+| CI to CO, A = 0, B = 1 | 104.3 ps rising, 106.9 ps falling | `make carry-balance` |
 
 Delays, energies, input capacitance and leakage at each corner are in the cell's datasheet,
 `doc/datasheets/qugdi_fa_cmos28_1.rst`, from `make lib`.
 
 The 16-bit chains of the toggle bench, typical models, 25 C, beside the kit chain (section Toggle
-bench), as `make lowvdd` printed them. `make toggle` prints the same rows at 1.2 V and 0.8 V, the
-spec figures of `make check` are those of qugdi_fa_cmos28_1, and `benches/kit_chain.toml` holds
-those of the kit chain.
+bench). The figures of qugdi_fa_cmos28_1 are the spec figures of `make check` for this commit, and
+those of the kit chain are from `benches/kit_chain.toml`.
 
 | supply | state | chain | toggle | L rising | L falling | skew | energy per edge | leakage |
 |---|---|---|---|---|---|---|---|---|
-| 1.2 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 1839 MHz | 2502 ps | 2448 ps | 20.0 % | 428 fJ | 5.9 nW |
-| 1.2 V | A = 1, B = 0 (lower) | kit | 915 MHz | 1823 ps | 2211 ps | 71.0 % | 287 fJ | 8.2 nW |
-| 1.2 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 2282 MHz | 2466 ps | 2444 ps | 10.0 % | 431 fJ | 6.3 nW |
+| 1.2 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 2660 MHz | 1639 ps | 1675 ps | 18.9 % | 250 fJ | 3.1 nW |
+| 1.2 V | A = 1, B = 0 | kit | 915 MHz | 1823 ps | 2211 ps | 71.0 % | 287 fJ | 8.2 nW |
+| 1.2 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 2431 MHz | 1650 ps | 1700 ps | 24.1 % | 254 fJ | 3.1 nW |
 | 1.2 V | A = 0, B = 1 | kit | 1090 MHz | 1819 ps | 2152 ps | 72.6 % | 286 fJ | 8.8 nW |
-| 0.8 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 480 MHz | 8054 ps | 7685 ps | 35.5 % | 186 fJ | 1.9 nW |
-| 0.8 V | A = 1, B = 0 (lower) | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
-| 0.8 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 533 MHz | 8027 ps | 7494 ps | 56.8 % | 188 fJ | 1.9 nW |
+| 0.8 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 1070 MHz | 5260 ps | 5230 ps | 6.5 % | 110 fJ | 1.0 nW |
+| 0.8 V | A = 1, B = 0 | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
+| 0.8 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 1091 MHz | 5318 ps | 5249 ps | 15.05 % | 112 fJ | 1.0 nW |
 | 0.8 V | A = 0, B = 1 | kit | 395 MHz | 5827 ps | 6753 ps | 73.2 % | 126 fJ | 2.8 nW |
-| 0.6 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 81.6 MHz | 31620 ps | 27900 ps | 60.7 % | 104 fJ | 1.1 nW |
-| 0.6 V | A = 1, B = 0 (lower) | kit | 145 MHz | 23310 ps | 24250 ps | 27.0 % | 70 fJ | 1.5 nW |
-| 0.6 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 82.9 MHz | 31820 ps | 26860 ps | 82.2 % | 105 fJ | 1.1 nW |
-| 0.6 V | A = 0, B = 1 | kit | 154 MHz | 22650 ps | 24640 ps | 61.2 % | 70 fJ | 1.6 nW |
 
-The 28T chain toggles 2.01 times as fast as the kit chain at 1.2 V and 1.33 times at 0.8 V, but
-0.56 times at 0.6 V, where its rising ripple is 3.7 ns slower than its falling one. Its ripple
-delay is about 1.37 times the kit's and its energy per edge 1.49 times. Its skew misses the
-architecture's 15 % in both states at 0.8 V and 0.6 V and in the lower state at 1.2 V.
+The lower state is A = 0, B = 1 at 1.2 V and A = 1, B = 0 at 0.8 V. The 28T chain toggles 2.66
+times as fast as the kit chain at 1.2 V and 2.97 times at 0.8 V. At 1.2 V its ripple delays are
+0.74 to 0.93 times the kit's and its energy per edge 0.87 to 0.89 times. Its skew meets the architecture's 15 %
+in both states at 0.8 V but A = 0, B = 1 (15.05 %), and misses it in both states at 1.2 V. The
+plan of the cell gives the sizes tried and why no size of the CO inverter balances both supplies.
+`make lowvdd` was not run on this drawing, so the library has no 0.6 V figures for it. The first
+drawing, 7.20 um wide with every device at the rows' widths, toggled at 1839 MHz and 480 MHz in its
+lower state, with ripple delays of 2444 to 2502 ps at 1.2 V and 428 to 431 fJ an edge.
 
 The kit's cells for one full adder, sg13g2_xor2_1 twice and sg13g2_mux2_1, take 47.17 um2 by the
 sizes in the kit's LEF (`sg13g2_stdcell.lef`, 3.84 by 3.78 um and 4.80 by 3.78 um), so the 28T cell
-is 15 % larger. The ripple delays are those of the middle adder of three in a chain, extracted,
+is 15 % smaller. The ripple delays are those of the middle adder of three in a chain, extracted,
 typical corner, 1.2 V, 25 C, from 50 % of CI to 50 % of CO, with the first CI driven by a 50 ps
 ramp (20 to 80 %).
 
@@ -137,7 +136,7 @@ The grid is spaced so that a tool interpolating between its points stays close t
 corner at the centre of every grid square, and prints the worst miss of an interpolated delay
 against ngspice over each state's table and the arc without `when`. The limit is 5 %. The first 5
 by 5 tables, with slews of 0.01, 0.08, 0.2, 0.8 and 1.6 ns and loads of 0.0005, 0.005, 0.01, 0.04
-and 0.08 pF, missed by 5.96 % at 0.5 ns and 2.75 fF. The present grid misses by at most 3.04 %
+and 0.08 pF, missed by 5.96 % at 0.5 ns and 2.75 fF. The present grid misses by at most 4.17 %
 (`cell_rise` with `!A&B` at 0.19 ns and 1.75 fF, `make lib` of this commit).
 `tests/test_characterise.py` simulates that square's centre again against the committed Liberty.
 
@@ -212,13 +211,13 @@ judged cycle with ngspice's own `.meas`, at a largest step of 1 ps. `tests/test_
 runs the bench at 1.2 V, then the deck in the lower state at 0.95 and at 1.05 times the bench's
 rate, and requires the deck's verdict to pass at the first and fail at the second.
 
-In the run of `pytest -s tests/test_toggle_rate.py` made for issue 19 on 20 December 2026, which took
-163 s, the bench gave 1839.3 MHz in state a1b0, with L of 2501.8 ps.
+In the run of `pytest -s tests/test_toggle_rate.py` made for issue 10 on 20 December 2026, which took
+193 s, the bench gave 2431.5 MHz in state a0b1, with L of 1699.7 ps.
 
 | rate | CO of bit 15 in each of the three judged cycles | verdict of the deck |
 |---|---|---|
-| 0.95 times, 1747.4 MHz | greatest 1.238 V, least -0.026 V | pass |
-| 1.05 times, 1931.3 MHz | greatest 0.3 mV, least -0.03 mV | fail |
+| 0.95 times, 2309.9 MHz | greatest 1.240 V, least -0.031 V | pass |
+| 1.05 times, 2553.1 MHz | greatest 1.200 V, least 1.200 V | fail |
 
 The chain passes a pulse whole or not at all, so the rate is a sharp edge.
 
@@ -297,6 +296,35 @@ and no Metal2 lies over any rail, so a power grid may drop via stacks onto all t
 Each half is routed as one channel: horizontal Metal2 trunks on the 0.42 um track grid, vertical
 Metal1 branches from the contact straps and gate pads. Signal pins are Metal2 trunks on that grid.
 
+Columns are spaced pair by pair, with the rule values of `tech/sg13g2_rules.toml`.
+
+| neighbours | pitch | rules |
+|---|---|---|
+| contact and gate, Metal1 apart in height | 0.255 um, a contacted gate pitch of 0.51 um | Cnt.a / 2 + Cnt.f + Gat.a / 2 |
+| contact and gate, Metal1 meeting in height | 0.41 um | V1.a + V1.b |
+| two gates on an uncontacted node | 0.395 um | a poly head's half width + Gat.b + Gat.a / 2 |
+| two gates whose poly heads stand less than 0.48 um apart in height | 0.48 um | a poly head + Gat.b |
+| two contacts, at a diffusion break | 0.51 um | Cnt.a + 2 Cnt.c + Act.b |
+
+Metal1 is apart in height when the two columns' Metal1 keeps M1.b between them. A node that joins
+two diffusions of equal width and nothing else gets no contact. Each half is packed from the left,
+the gates that cross between the halves are lined up, and the columns ahead of a half's first
+crossing close up to it, so that the slack lies at the cell's side and not in a diffusion.
+
+Diffusion contacts sit at the rail's end of each diffusion, and a strap keeps M1.b from a via pad
+on any track between the rows, so that a gate pad on such a track may stand at the contacted
+pitch beside it. A contact column shared by two devices of different widths holds the contacts
+that the narrower device's Activ encloses, and the wider device's Activ stops Act.c past its own
+gate. Each gate pad slides along its gate line, between the rows and Gat.d clear of every Activ
+within reach, onto the track that its trunk takes, with Metal1 of the least area (M1.d).
+
+The router takes each trunk onto a track that its own straps and pads already cover where one is
+free, then onto the track that needs the least growth of its Metal1. Columns closer than 0.41 um
+keep their Metal1 apart in height. When a trunk is kept off every track by such a pair, the router
+names the pair, the cell widens it to 0.41 um, and placement and routing run again until both
+halves route. A last check of every pair against the table above stops the build on any pair that
+stands closer.
+
 The LEF gives each signal pin its antenna areas, taken from the drawn layout by connectivity and not
 from the netlist, so that a router can protect the inputs on long routes. An input gets
 `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the GatPoly over Activ that its net reaches through
@@ -307,20 +335,20 @@ LEF writer.
 
 | pin | antenna area of qugdi_fa_cmos28_1 | hand calculation |
 |---|---|---|
-| A, B | gate 0.988 um2 | four NMOS of 0.74 um and four PMOS of 1.16 um, L 0.13 um |
-| CI | gate 0.741 um2 | three NMOS of 0.74 um and three PMOS of 1.16 um, L 0.13 um |
-| CO | diffusion 0.7871 um2 | drains of MNCO (0.74 um) and MPCO (0.85 um), 0.495 um long |
-| S | diffusion 0.9405 um2 | drains of MNSO (0.74 um) and MPSO (1.16 um), 0.495 um long |
+| A, B | gate 0.481 um2 | one NMOS of 0.74 um, one PMOS of 1.16 um and six devices of 0.30 um, L 0.13 um |
+| CI | gate 0.403 um2 | one NMOS of 0.74 um, one PMOS of 1.16 um and four devices of 0.30 um, L 0.13 um |
+| CO | diffusion 0.797 um2 | drains of MNCO (0.73 um) and MPCO (0.88 um), 0.495 um long |
+| S | diffusion 0.297 um2 | drains of MNSO (0.30 um) and MPSO (0.30 um), 0.495 um long |
 
 | module | job |
 |---|---|
 | `qugdi/rules.py` | reads the rule table |
 | `qugdi/netlist.py`, `qugdi/plan.py` | read the CDL and the plan |
 | `qugdi/layers.py` | the kit's layer numbers |
-| `qugdi/template.py` | the vertical plan of a half, columns and tracks |
+| `qugdi/template.py` | the vertical plan of a half, the column pitches and the tracks |
 | `qugdi/devices.py` | contacts, straps, gate lines and pads |
-| `qugdi/placer.py` | slots to columns, with shared diffusion |
-| `qugdi/router.py` | the channel router |
+| `qugdi/placer.py` | slots to columns spaced pair by pair, with shared and uncontacted diffusion |
+| `qugdi/router.py` | the channel router, with sliding gate pads and the pairs of columns that it needs wider |
 | `qugdi/cell.py` | one cell from CDL and plan to GDS (`python3 -m qugdi.cell`) |
 | `qugdi/lef.py` | LEF from the GDS (`python3 -m qugdi.lef`), and the cell sizes that other modules read from it |
 | `qugdi/function.py` | the cells' functions from `cells/NAME/function.toml`, read once for the Verilog model and the characteriser |
