@@ -158,7 +158,7 @@ def check_spacing(placement, heads, routings, template, router_rules):
         for pair, (left, right) in enumerate(zip(half.columns, half.columns[1:])):
             pitch = right.x - left.x
             least = placer.least_pitch((left.kind,), (right.kind,), template)
-            meets = any(net != other and lo < other_hi + router_rules.m1_space and other_lo < hi + router_rules.m1_space
+            meets = any(net != other and not router.apart((lo, hi), (other_lo, other_hi), router_rules.m1_space)
                         for net, lo, hi in metal[left.x] for other, other_lo, other_hi in metal[right.x])
             if meets:
                 least = max(least, router_rules.column_clear)

@@ -242,7 +242,7 @@ def _stacks(terminals, rules, fail):
         for net, lo, hi in stacks[left]:
             for other, other_lo, other_hi in stacks[right]:
                 if ((left, net) in slides or (right, other) in slides or net == other
-                        or _apart((lo, hi), (other_lo, other_hi), rules.m1_space)):
+                        or apart((lo, hi), (other_lo, other_hi), rules.m1_space)):
                     continue
                 pairs.append((left, right))
     if pairs:
@@ -252,7 +252,8 @@ def _stacks(terminals, rules, fail):
     return stacks, slides
 
 
-def _apart(a, b, space):
+def apart(a, b, space):
+    """Whether two Metal1 spans, each (lo, hi), keep at least space between them in height."""
     return a[1] + space <= b[0] or b[1] + space <= a[0]
 
 
@@ -401,7 +402,7 @@ def _fits(net, columns, y, stacks, slides, metal, rules):
                 continue
             for other, _, _ in stacks[other_x]:
                 placed = metal[(other_x, other)]
-                if other != net and placed is not None and not _apart((lo, hi), placed, rules.m1_space):
+                if other != net and placed is not None and not apart((lo, hi), placed, rules.m1_space):
                     blocked.append((min(x, other_x), max(x, other_x)))
     return True, tuple(blocked)
 
