@@ -334,8 +334,15 @@ def characterise_point(spice, cell, corner, transition, point, settle):
                                 f"{error}") from None
     split = (START_NS + ramp / 2) * 1e-9
     rising = tuple(capacitance * 1e-12 for output in moved if moved[output] == "rise")
-    point = Point(result, -integral(times, columns[-2]), -integral(times, columns[-1]), split, times[-1], rising)
+    supply = -integral(times, columns[-2]) + owed_charge(capacitance * 1e-12, moved, outputs, corner.vdd)
+    point = Point(result, supply, -integral(times, columns[-1]), split, times[-1], rising)
     return point, settle
+
+
+def owed_charge(load, moved, outputs, vdd):
+    """Charge that the supply still owes the loads of rising outputs, which end a run within
+    SETTLED of the rail but short of it; it is counted so that a weak output's energy is whole."""
+    return sum(load * (vdd - outputs[output][-1]) for output in moved if moved[output] == "rise")
 
 
 def settle_ns(corner, capacitance):

@@ -10,7 +10,7 @@ import pytest
 from qugdi import InputError, characterise, function, liberty
 from qugdi.characterise import (CENTRE_MISS, LOADS, POINTS, SLEWS, CharacteriseError, Leakage,
                                 Library, Miss, Point, Transition, Unsettled, bilinear, centres,
-                                check_footprints, delay_and_slew, greatest, internal_energy, misses, ramp_ns,
+                                check_footprints, delay_and_slew, greatest, internal_energy, misses, owed_charge, ramp_ns,
                                 run_leakage, run_table, switching, transitions, worst)
 from qugdi.liberty import REFERENCE
 from qugdi.spice import MODELS, Spice
@@ -327,9 +327,47 @@ def test_internal_energy_by_hand():
     assert internal_energy(0.3e-12, 1.2, 0, 0, 1e-9, 4e-9, ()) == pytest.approx(0.36e-12, rel=1e-9, abs=0)
 
 
-# a listed miss: with the S inverter at 0.30 um, S ends the run within the characteriser's 2 % of
-# the rail but short of it, so the supply gives 0.996 C V^2 into the 80 fF load
-@pytest.mark.xfail(strict=True, reason="S of the carry-first 28T has not fully settled when the run ends")
+# 80 fF left 12 mV short of 1.2 V is owed 0.96 fC; a falling output is owed nothing, and one
+# above the rail gives charge back
+@pytest.mark.parametrize("moved, ends, owed", [
+    ({"S": "rise"}, {"S": [0.0, 1.188]}, 0.96e-15),
+    ({"S": "fall"}, {"S": [1.2, 0.012]}, 0.0),
+    ({"S": "rise", "CO": "fall"}, {"S": [0.0, 1.188], "CO": [1.2, 0.0]}, 0.96e-15),
+    ({"S": "rise", "CO": "rise"}, {"S": [0.0, 1.188], "CO": [0.0, 1.206]}, 0.48e-15),
+])
+def test_charge_owed_to_a_rising_load(moved, ends, owed):
+    assert owed_charge(80e-15, moved, ends, 1.2) == pytest.approx(owed, rel=1e-9, abs=1e-24)
+
+
+class Recorded:
+    """Stands in for ngspice: each run writes the same waveforms, A rising over 0.02 to 0.1 ns,
+    S rising to 12 mV short of 1.2 V, and 0.1 mA drawn from VDD on 100 samples 10 ps apart."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.runs = 0
+
+    def command(self, *commands):
+        rows = []
+        for index in range(301):
+            time = index * 0.01e-9
+            pin = min(max((time - 0.02e-9) / 0.08e-9, 0.0), 1.0) * 1.2
+            output = min(max((time - 0.1e-9) / 0.1e-9, 0.0), 1.0) * 1.188
+            supply = -1e-4 if 10 <= index < 110 else 0.0
+            rows.append(f"{time:.6e} {pin:.6e} {time:.6e} {output:.6e} {time:.6e} {supply:.6e} {time:.6e} 0")
+        (self.folder / "wave.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_supply_charge_counts_what_a_rising_load_is_owed(tmp_path, extracted):
+    # the trapezoids give 100 fC (99 whole steps and half a step at each end), and 80 fF short
+    # by 12 mV is owed 0.96 fC more
+    cell, corner = adder(extracted), typical()
+    transition = Transition(CELL, "A", (("B", 0), ("CI", 0)), "rise")
+    point, _ = characterise.characterise_point(Recorded(tmp_path), cell, corner, transition, (0.05, 0.08), 3.0)
+    assert point.supply_charge == pytest.approx(100e-15 + 0.96e-15, rel=2e-3, abs=0)
+    assert point.loads_charged == pytest.approx((80e-15,), rel=1e-9, abs=0)
+
+
 def test_supply_energy_into_a_large_load(tmp_path, extracted):
     cell, corner = adder(extracted), typical()
     point = (SLEWS[2], LOADS[-1])

@@ -8,8 +8,8 @@ MNC2 n1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MNC3 CON CI n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MNC4 n2 A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNC5 CON B n2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MPC1 p1 A VDD VDD sg13_lv_pmos m=1 w=1160.00n l=130.00n ng=1
-MPC2 p1 B VDD VDD sg13_lv_pmos m=1 w=1160.00n l=130.00n ng=1
+MPC1 p1 A VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MPC2 p1 B VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MPC3 CON CI p1 VDD sg13_lv_pmos m=1 w=1160.00n l=130.00n ng=1
 MPC4 p2 A VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPC5 CON B p2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -31,8 +31,8 @@ MPS6 p5 B p4 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPS7 SN CI p5 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 
 * output inverters
-MNCO CO CON VSS VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1
-MPCO CO CON VDD VDD sg13_lv_pmos m=1 w=880.00n l=130.00n ng=1
+MNCO CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPCO CO CON VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
 MNSO S SN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPSO S SN VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 .ENDS

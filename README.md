@@ -61,37 +61,41 @@ prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 | figure | qugdi_fa_cmos28_1 | run |
 |---|---|---|
 | area | 39.92 um2 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
-| wiring capacitance | 11.50 fF | `make check`, figure wiring_fF (pex) |
+| wiring capacitance | 11.05 fF | `make check`, figure wiring_fF (pex) |
 | tracks used | 5 of 6 in each half | `make`, the line that `python3 -m qugdi.cell` prints |
-| CI to CO, A = 1, B = 0 | 103.6 ps rising, 105.2 ps falling | `make carry-balance` |
-| CI to CO, A = 0, B = 1 | 104.3 ps rising, 106.9 ps falling | `make carry-balance` |
+| CI to CO, A = 1, B = 0 | 127.2 ps rising, 124.8 ps falling | `make carry-balance` |
+| CI to CO, A = 0, B = 1 | 128.0 ps rising, 127.7 ps falling | `make carry-balance` |
 
 Delays, energies, input capacitance and leakage at each corner are in the cell's datasheet,
 `doc/datasheets/qugdi_fa_cmos28_1.rst`, from `make lib`.
 
 The 16-bit chains of the toggle bench, typical models, 25 C, beside the kit chain (section Toggle
-bench). The figures of qugdi_fa_cmos28_1 are the spec figures of `make check` for this commit, and
-those of the kit chain are from `benches/kit_chain.toml`.
+bench), as `make lowvdd` printed them for this commit. `make toggle` prints the same rows at 1.2 V
+and 0.8 V, the spec figures of `make check` are those of qugdi_fa_cmos28_1, and
+`benches/kit_chain.toml` holds those of the kit chain.
 
 | supply | state | chain | toggle | L rising | L falling | skew | energy per edge | leakage |
 |---|---|---|---|---|---|---|---|---|
-| 1.2 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 2660 MHz | 1639 ps | 1675 ps | 18.9 % | 250 fJ | 3.1 nW |
-| 1.2 V | A = 1, B = 0 | kit | 915 MHz | 1823 ps | 2211 ps | 71.0 % | 287 fJ | 8.2 nW |
-| 1.2 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 2431 MHz | 1650 ps | 1700 ps | 24.1 % | 254 fJ | 3.1 nW |
+| 1.2 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 2518 MHz | 2002 ps | 1988 ps | 7.0 % | 243 fJ | 2.7 nW |
+| 1.2 V | A = 1, B = 0 (lower) | kit | 915 MHz | 1823 ps | 2211 ps | 71.0 % | 287 fJ | 8.2 nW |
+| 1.2 V | A = 0, B = 1 (lower) | qugdi_fa_cmos28_1 | 2238 MHz | 2016 ps | 2030 ps | 6.6 % | 247 fJ | 2.8 nW |
 | 1.2 V | A = 0, B = 1 | kit | 1090 MHz | 1819 ps | 2152 ps | 72.6 % | 286 fJ | 8.8 nW |
-| 0.8 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 1070 MHz | 5260 ps | 5230 ps | 6.5 % | 110 fJ | 1.0 nW |
-| 0.8 V | A = 1, B = 0 | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
-| 0.8 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 1091 MHz | 5318 ps | 5249 ps | 15.05 % | 112 fJ | 1.0 nW |
+| 0.8 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 892 MHz | 6408 ps | 6345 ps | 11.2 % | 107 fJ | 0.90 nW |
+| 0.8 V | A = 1, B = 0 (lower) | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
+| 0.8 V | A = 0, B = 1 (lower) | qugdi_fa_cmos28_1 | 847 MHz | 6471 ps | 6397 ps | 12.5 % | 109 fJ | 0.91 nW |
 | 0.8 V | A = 0, B = 1 | kit | 395 MHz | 5827 ps | 6753 ps | 73.2 % | 126 fJ | 2.8 nW |
+| 0.6 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 155 MHz | 24570 ps | 23250 ps | 40.9 % | 60 fJ | 0.52 nW |
+| 0.6 V | A = 1, B = 0 (lower) | kit | 145 MHz | 23310 ps | 24250 ps | 27.0 % | 70 fJ | 1.5 nW |
+| 0.6 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 159 MHz | 24900 ps | 23240 ps | 52.7 % | 61 fJ | 0.53 nW |
+| 0.6 V | A = 0, B = 1 | kit | 154 MHz | 22650 ps | 24640 ps | 61.2 % | 70 fJ | 1.6 nW |
 
-The lower state is A = 0, B = 1 at 1.2 V and A = 1, B = 0 at 0.8 V. The 28T chain toggles 2.66
-times as fast as the kit chain at 1.2 V and 2.97 times at 0.8 V. At 1.2 V its ripple delays are
-0.74 to 0.93 times the kit's and its energy per edge 0.87 to 0.89 times. Its skew meets the architecture's 15 %
-in both states at 0.8 V but A = 0, B = 1 (15.05 %), and misses it in both states at 1.2 V. The
-plan of the cell gives the sizes tried and why no size of the CO inverter balances both supplies.
-`make lowvdd` was not run on this drawing, so the library has no 0.6 V figures for it. The first
-drawing, 7.20 um wide with every device at the rows' widths, toggled at 1839 MHz and 480 MHz in its
-lower state, with ripple delays of 2444 to 2502 ps at 1.2 V and 428 to 431 fJ an edge.
+The 28T chain toggles 2.45 times as fast as the kit chain at 1.2 V, 2.35 times at 0.8 V and 1.07
+times at 0.6 V. Its ripple delays lie within 0.90 to 1.11 times the kit's, its energy per edge is
+0.85 to 0.87 times the kit's and its leakage about a third. Its skew meets the architecture's 15 %
+in both states at 1.2 V and 0.8 V, and misses it at 0.6 V, which no spec row holds. The plan of the
+cell gives the sizes tried and why each was chosen. The first drawing, 7.20 um wide with every
+device at the rows' widths, toggled at 1839 MHz and 480 MHz in its lower state, with ripple delays
+of 2444 to 2502 ps at 1.2 V and 428 to 431 fJ an edge.
 
 The kit's cells for one full adder, sg13g2_xor2_1 twice and sg13g2_mux2_1, take 47.17 um2 by the
 sizes in the kit's LEF (`sg13g2_stdcell.lef`, 3.84 by 3.78 um and 4.80 by 3.78 um), so the 28T cell
@@ -136,13 +140,13 @@ The grid is spaced so that a tool interpolating between its points stays close t
 corner at the centre of every grid square, and prints the worst miss of an interpolated delay
 against ngspice over each state's table and the arc without `when`. The limit is 5 %. The first 5
 by 5 tables, with slews of 0.01, 0.08, 0.2, 0.8 and 1.6 ns and loads of 0.0005, 0.005, 0.01, 0.04
-and 0.08 pF, missed by 5.96 % at 0.5 ns and 2.75 fF. The present grid misses by at most 4.17 %
-(`cell_rise` with `!A&B` at 0.19 ns and 1.75 fF, `make lib` of this commit).
+and 0.08 pF, missed by 5.96 % at 0.5 ns and 2.75 fF. The present grid misses by at most 3.83 %
+(`cell_rise` with `A&!B` at 0.19 ns and 1.75 fF, `make lib` of this commit).
 `tests/test_characterise.py` simulates that square's centre again against the committed Liberty.
 
 | figure | how it is measured |
 |---|---|
-| internal energy | energy from VDD over the run, less leakage and less C V^2 of the load of each output that rises, in `internal_power` of one output for each state and as the mean of the states without `when` |
+| internal energy | energy from VDD over the run, with the charge that a rising output's load still lacks at the end of the run, less leakage and less C V^2 of the load of each output that rises, in `internal_power` of one output for each state and as the mean of the states without `when` |
 | leakage | static power from every source, VDD and the inputs held high, for each input state, and their mean |
 | input capacitance | charge drawn from the input's source over the swing, at 0.08 ns and 0.01 pF, the mean of the pin's own transitions of each edge over its side states |
 
@@ -212,12 +216,12 @@ runs the bench at 1.2 V, then the deck in the lower state at 0.95 and at 1.05 ti
 rate, and requires the deck's verdict to pass at the first and fail at the second.
 
 In the run of `pytest -s tests/test_toggle_rate.py` made for issue 10 on 20 December 2026, which took
-193 s, the bench gave 2431.5 MHz in state a0b1, with L of 1699.7 ps.
+220 s, the bench gave 2237.6 MHz in state a0b1, with L of 2030.3 ps.
 
 | rate | CO of bit 15 in each of the three judged cycles | verdict of the deck |
 |---|---|---|
-| 0.95 times, 2309.9 MHz | greatest 1.240 V, least -0.031 V | pass |
-| 1.05 times, 2553.1 MHz | greatest 1.200 V, least 1.200 V | fail |
+| 0.95 times, 2125.8 MHz | greatest 1.240 V, least -0.031 V | pass |
+| 1.05 times, 2349.5 MHz | greatest 1.200 V, least 1.200 V | fail |
 
 The chain passes a pulse whole or not at all, so the rate is a sharp edge.
 
@@ -258,8 +262,8 @@ lines name that run. The kit chain runs only there, as the design review's findi
 in CI it would about double the bench's minutes. The spec rows of `signoff/qugdi.limits.toml` hold the lower
 toggle rate, both states' delays, skew shares and energies at each of the two corners, and record
 the kit's figures as stretch rows. The balance rows (`balance_1p2`, `balance_0p8`) hold the
-architecture's limit of 15 % on the greater skew share, which qugdi_fa_cmos28_1 misses now, so they
-are in `signoff/pending` with the measured skew.
+architecture's limit of 15 % on the greater skew share of the two states, and the skew row of each
+state holds the same limit.
 
 Each state at one supply takes 11 runs. `.ci/run` prints the runs and minutes of each bench run
 after the stage minutes. In a clean-clone run of `.ci/run` held to 2 cores with `taskset`, the bench
@@ -335,9 +339,9 @@ LEF writer.
 
 | pin | antenna area of qugdi_fa_cmos28_1 | hand calculation |
 |---|---|---|
-| A, B | gate 0.481 um2 | one NMOS of 0.74 um, one PMOS of 1.16 um and six devices of 0.30 um, L 0.13 um |
+| A, B | gate 0.4082 um2 | one NMOS of 0.74 um, one PMOS of 0.60 um and six devices of 0.30 um, L 0.13 um |
 | CI | gate 0.403 um2 | one NMOS of 0.74 um, one PMOS of 1.16 um and four devices of 0.30 um, L 0.13 um |
-| CO | diffusion 0.797 um2 | drains of MNCO (0.73 um) and MPCO (0.88 um), 0.495 um long |
+| CO | diffusion 0.6435 um2 | drains of MNCO (0.74 um) and MPCO (0.56 um), 0.495 um long |
 | S | diffusion 0.297 um2 | drains of MNSO (0.30 um) and MPSO (0.30 um), 0.495 um long |
 
 | module | job |
