@@ -90,14 +90,12 @@ def _rank(state):
 
 def internal_nets(subcircuit):
     """Nets that join two diffusions of equal width and nothing else, which need no contact where they are shared."""
-    uses = {}
+    uses, widths = {}, {}
     for device in subcircuit.devices:
         for role, net in (("diffusion", device.drain), ("gate", device.gate), ("diffusion", device.source)):
             uses.setdefault(net, []).append(role)
-    widths = {}
-    for device in subcircuit.devices:
-        for net in (device.drain, device.source):
-            widths.setdefault(net, set()).add(device.width)
+            if role == "diffusion":
+                widths.setdefault(net, set()).add(device.width)
 
     # a width step under an uncontacted node would stand too close to both gates
     return {net for net, roles in uses.items()
