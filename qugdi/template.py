@@ -30,7 +30,6 @@ class Template:
     head_half: int
     activ_reach: int
     activ_extension: int
-    column_pitch: int
     contact_pitch: int
     poly_pitch: int
     head_pitch: int
@@ -59,10 +58,10 @@ def make(rules):
     p_pad = n_pad + contact + 2 * rules["Cnt.d"] + rules["Gat.b"]
     p_bottom = p_pad + contact // 2 + rules["Cnt.e"]
 
-    # columns whose Metal1 meets in height, then columns whose Metal1 does not
+    # the least pitches of columns whose Metal1 does not meet in height; the router's column_clear
+    # holds the pitch of those whose Metal1 meets
     via = rules["V1.a"]
     bar = via + 2 * rules["V1.c"]
-    column_pitch = max(via + rules["V1.b"], bar + rules["M1.b"])
     head_half = contact // 2 + rules["Cnt.d"]
     contact_pitch = _grid(contact // 2 + rules["Cnt.f"] + rules["Gat.a"] // 2, rules["Grid"])
     poly_pitch = _grid(max(rules["Gat.a"] + rules["Gat.b"], head_half + rules["Gat.b"] + rules["Gat.a"] // 2),
@@ -88,7 +87,7 @@ def make(rules):
                       2 * rules["V2.a"] + rules["V2.b"] + 2 * rules["M2.c1"])
     return Template(n_bottom, N_WIDTH_MAX, p_top, p_top - p_bottom, n_pad, p_pad,
                     contact // 2 + rules["M1.c1"], head_half, contact // 2 + rules["Cnt.c"],
-                    rules["Act.c"] + rules["Gat.a"] // 2, column_pitch, contact_pitch, poly_pitch, head_pitch,
+                    rules["Act.c"] + rules["Gat.a"] // 2, contact_pitch, poly_pitch, head_pitch,
                     break_pitch, first_column,
                     tracks, strap_least, strap_floor, n_strap_top, p_strap_bottom, trunk_least, rules["Grid"])
 
