@@ -138,15 +138,16 @@ def draw_half(name, half, placement, template, rules, router_rules):
 
 def crowded_heads(half, heads, template):
     """Pairs of neighbouring gate columns, as indices into the half's columns, whose poly heads meet."""
+    heights = defaultdict(list)
+    for x, y in heads:
+        heights[x].append(y)
     found = []
     for pair, (left, right) in enumerate(zip(half.columns, half.columns[1:])):
         if (left.kind, right.kind) != ("gate", "gate") or right.x - left.x >= template.head_pitch:
             continue
-        for x, y in heads:
-            for other_x, other_y in heads:
-                if (x, other_x) == (left.x, right.x) and abs(y - other_y) < template.head_pitch:
-                    found.append(pair)
-    return sorted(set(found))
+        if any(abs(y - other) < template.head_pitch for y in heights[left.x] for other in heights[right.x]):
+            found.append(pair)
+    return found
 
 
 def check_spacing(placement, heads, routings, template, router_rules):
@@ -155,6 +156,7 @@ def check_spacing(placement, heads, routings, template, router_rules):
         metal = defaultdict(list)
         for branch in routing.branches:
             metal[branch.x].append((branch.net, branch.lo, branch.hi))
+        crowded = crowded_heads(half, half_heads, template)
         for pair, (left, right) in enumerate(zip(half.columns, half.columns[1:])):
             pitch = right.x - left.x
             least = placer.least_pitch((left.kind,), (right.kind,), template)
@@ -162,7 +164,7 @@ def check_spacing(placement, heads, routings, template, router_rules):
                         for net, lo, hi in metal[left.x] for other, other_lo, other_hi in metal[right.x])
             if meets:
                 least = max(least, router_rules.column_clear)
-            if pair in crowded_heads(half, half_heads, template):
+            if pair in crowded:
                 least = max(least, template.head_pitch)
             if pitch < least:
                 raise InputError(f"half {half.name}: columns x = {left.x} and x = {right.x} stand {pitch} nm apart, "
