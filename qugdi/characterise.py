@@ -2,7 +2,6 @@ import argparse
 import itertools
 import math
 import re
-import shutil
 import sys
 import threading
 import time
@@ -12,7 +11,8 @@ from pathlib import Path
 
 from qugdi import InputError, function, liberty, netlist, read_toml
 from qugdi.lef import read_size
-from qugdi.spice import MODELS, Spice, SpiceError, crossing, integral, ngspice_version, read_columns, workers
+from qugdi.spice import (MODELS, Spice, SpiceError, crossing, integral, ngspice_version, read_columns, work_folder,
+                         workers)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -795,10 +795,10 @@ def main(argv=None):
         cells = [read_cell(name, args.source, args.extracted, args.lef) for name in args.cells]
         check_footprints(cells)
         version = ngspice_version()
-        shutil.rmtree(args.work, ignore_errors=True)
-        library = Library(cells, corners, args.work, args.workers)
-        started = time.monotonic()
-        library.characterise(args.centres and (*args.centres, args.centre_corner))
+        with work_folder(args.work, "qugdi.characterise") as work:
+            library = Library(cells, corners, work, args.workers)
+            started = time.monotonic()
+            library.characterise(args.centres and (*args.centres, args.centre_corner))
         texts = {corner: write_library(library, corner, version) for corner in corners}
         found = args.centres and library.centre_misses(*args.centres, args.centre_corner)
     except (InputError, CharacteriseError, SpiceError) as error:

@@ -13,7 +13,7 @@ from qugdi.characterise import (CENTRE_MISS, LOADS, POINTS, SLEWS, CharacteriseE
                                 check_footprints, delay_and_slew, greatest, internal_energy, misses, owed_charge, ramp_ns,
                                 run_leakage, run_table, switching, transitions, worst)
 from qugdi.liberty import REFERENCE
-from qugdi.spice import MODELS, Spice
+from qugdi.spice import MARKER, MODELS, Spice, work_folder
 from tests.conftest import CELL, ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -738,3 +738,65 @@ def test_make_lib_prints_the_worst_miss(tmp_path, capsys, monkeypatch, order):
     assert "and 2 of 16 square centres" in said, said
     assert "qugdi_case_inv1 A to Y at typ_1p20V_25C, 2 square centres of 2 delay tables, limit 5 %: " \
         "3.00 % (cell_fall with nothing, 0.5 ns, 0.02 pF" in said, said
+
+
+def stopped_run(tmp_path, work, monkeypatch, seen=None):
+    """main on the case inverter, stopped by a planted error where the tables would be run."""
+    def stop(library, centre_arc=None):
+        if seen is not None:
+            seen.append(sorted(path.name for path in library.work.iterdir()))
+        raise CharacteriseError("stopped by the test")
+
+    monkeypatch.setattr(Library, "characterise", stop)
+    if not (tmp_path / "cells").exists():
+        case_inverter(tmp_path)
+    return characterise.main(["qugdi_case_inv1", "--corner", TYPICAL, "--limits", str(LIMITS),
+                              "--source", str(tmp_path / "cells"), "--extracted", str(tmp_path / "extracted"),
+                              "--lef", str(CASES / "characterise_inv1.lef"), "--out", str(tmp_path / "lib"),
+                              "--work", str(work), "--workers", "1"])
+
+
+def test_work_folder_of_another_is_refused(tmp_path, capsys, monkeypatch):
+    work = tmp_path / "checkout"
+    work.mkdir()
+    (work / "notes.txt").write_text("kept\n")
+    seen = []
+    assert stopped_run(tmp_path, work, monkeypatch, seen) == 1
+    message = capsys.readouterr().err
+    assert f"work folder {work}: holds files that qugdi.characterise did not make" in message, message
+    assert (work / "notes.txt").read_text() == "kept\n"
+    assert not (work / MARKER).exists() and not seen
+
+
+def test_work_folder_made_by_the_tool_is_emptied_and_reused(tmp_path, capsys, monkeypatch):
+    work = tmp_path / "work"
+    assert stopped_run(tmp_path, work, monkeypatch) == 1
+    assert (work / MARKER).read_text() == "qugdi.characterise\n"
+    (work / "worker0").mkdir()
+    (work / "worker0" / "wave.txt").write_text("0 0\n")
+    seen = []
+    assert stopped_run(tmp_path, work, monkeypatch, seen) == 1
+    assert "stopped by the test" in capsys.readouterr().err
+    assert seen == [[MARKER]]
+
+
+def test_work_folder_empty_is_taken_and_missing_parents_made(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    deep = tmp_path / "one" / "two" / "work"
+    for work in (empty, deep):
+        seen = []
+        assert stopped_run(tmp_path, work, monkeypatch, seen) == 1
+        assert seen == [[MARKER]]
+        assert (work / MARKER).read_text() == "qugdi.characterise\n"
+
+
+def test_work_folder_held_by_another_run_stops(tmp_path, capsys, monkeypatch):
+    work = tmp_path / "work"
+    seen = []
+    with work_folder(work, "qugdi.characterise"):
+        (work / "worker0").mkdir()
+        assert stopped_run(tmp_path, work, monkeypatch, seen) == 1
+        assert (work / "worker0").is_dir()
+    assert f"work folder {work}: another run of qugdi.characterise holds it" in capsys.readouterr().err
+    assert not seen
