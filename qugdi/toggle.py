@@ -3,7 +3,6 @@ import csv
 import json
 import math
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from qugdi import InputError, read_toml
-from qugdi.spice import MODELS, Spice, SpiceError, crossing, integral, read_columns, workers
+from qugdi.spice import MODELS, Spice, SpiceError, crossing, integral, read_columns, work_folder, workers
 
 BITS = 16
 
@@ -20,6 +19,9 @@ STATES = {"a1b0": (1, 0), "a0b1": (0, 1)}
 
 # the judge: CO of the last bit must come within this share of the supply of each rail in every cycle
 RAIL = 0.1
+
+# the tool's name in the marker of its work folder
+TOOL = "qugdi.toggle"
 
 # CI of bit 0: rail-to-rail edge of the square wave, and its first edge
 EDGE_NS = 0.02
@@ -130,11 +132,26 @@ def search(passes, low, high, steps=STEPS):
 
 def judge(times, volts, vdd, start, period, ripple, stop):
     """Whether every cycle of the output that starts after L plus one period, counted from the
-    first input edge at start, comes within RAIL of each rail. Cycles lie on the input's grid."""
+    first input edge at start, comes within RAIL of each rail and crosses half the supply exactly
+    once rising and once falling. Cycle i is [start + i * period, start + (i + 1) * period), on the
+    input's grid. A crossing on the boundary of two cycles, or within TOLERANCE of a period before
+    it, belongs to the cycle that begins there, so that rounding cannot move it."""
     if len(times) < 2 or len(times) != len(volts):
         raise ToggleError("the waveform is missing")
+    for number, (moment, volt) in enumerate(zip(times, volts)):
+        if not (math.isfinite(moment) and math.isfinite(volt)):
+            raise ToggleError(f"sample {number} of the waveform is {volt} V at {moment} s")
+        if number and moment < times[number - 1]:
+            raise ToggleError(f"the waveform's time goes back at sample {number}")
     if times[-1] < stop * (1 - TOLERANCE):
         raise ToggleError(f"the waveform ends at {times[-1] * 1e9:.4g} ns, before the window's {stop * 1e9:.4g} ns")
+
+    # rising and falling crossings of each cycle
+    owned = {}
+    for moment, rising in crossings(times, volts, vdd / 2):
+        cycle = math.floor((moment - start) / period + TOLERANCE)
+        owned.setdefault(cycle, []).append(rising)
+
     first = math.ceil((ripple + period) / period - TOLERANCE)
     cycles = 0
     index = first
@@ -142,11 +159,36 @@ def judge(times, volts, vdd, start, period, ripple, stop):
         low, high = extremes(times, volts, start + index * period, start + (index + 1) * period)
         if high < (1 - RAIL) * vdd or low > RAIL * vdd:
             return False
+        if sorted(owned.get(index, [])) != [False, True]:
+            return False
         cycles += 1
         index += 1
     if not cycles:
         raise ToggleError(f"no whole cycle starts after L plus one period and ends by {stop * 1e9:.4g} ns")
     return True
+
+
+def crossings(times, volts, level):
+    """(time, rising) of each crossing of a level, the waveform taken as straight between samples.
+    A waveform that reaches the level and turns back does not cross it. One that crosses through
+    samples lying on the level crosses at the first of them, at that sample's own time."""
+    found = []
+    side = 0
+    reached = None
+    for index, volt in enumerate(volts):
+        if volt == level:
+            if reached is None:
+                reached = times[index]
+            continue
+        now = 1 if volt > level else -1
+        if side and now != side:
+            if reached is None:
+                before, after = volts[index - 1], volt
+                reached = times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+            found.append((reached, now > 0))
+        side = now
+        reached = None
+    return found
 
 
 def extremes(times, volts, begin, end):
@@ -413,8 +455,9 @@ def chain_cells(chain):
 
 
 def measure_all(jobs, folder, count):
-    """Every (chain, vdd, state, header, netlists) job, one ngspice process a worker."""
-    shutil.rmtree(folder, ignore_errors=True)
+    """Every (chain, vdd, state, header, netlists) job, one ngspice process a worker, each in a
+    folder of its own under folder. It deletes nothing, so the caller gives a folder that is new or
+    that work_folder emptied."""
 
     def one(job):
         chain, vdd, state, header, netlists = job
@@ -544,36 +587,38 @@ def run_bench(args):
         raise InputError("--kit needs --corner")
     kit = read_kit(args.kit, args.corner) if args.kit else None
     jobs = [(args.chain, args.vdd, state, args.header, args.netlist) for state in STATES]
-    started = time.monotonic()
-    results = measure_all(jobs, args.work, len(jobs))
-    picked, values = chain_figures(results)
-    print_figures(picked, values, kit)
-    for result in results:
-        if not result.ripple.rippled:
-            print(f"state {result.state} did not ripple: {result.ripple.problem}")
-    print(f"toggle bench of {args.chain} at {args.vdd:g} V: {sum(result.search.runs + result.ripple.runs for result in results)} runs "
-          f"in {len(jobs)} processes, {(time.monotonic() - started) / 60:.1f} min")
+    with work_folder(args.work, TOOL) as folder:
+        started = time.monotonic()
+        results = measure_all(jobs, folder, len(jobs))
+        picked, values = chain_figures(results)
+        print_figures(picked, values, kit)
+        for result in results:
+            if not result.ripple.rippled:
+                print(f"state {result.state} did not ripple: {result.ripple.problem}")
+        print(f"toggle bench of {args.chain} at {args.vdd:g} V: {sum(result.search.runs + result.ripple.runs for result in results)} runs "
+              f"in {len(jobs)} processes, {(time.monotonic() - started) / 60:.1f} min")
     return 0
 
 
 def run_table(args):
-    header = write_header(Path(args.work) / "header", args.process, args.temp)
     chains = list(dict.fromkeys([*args.chains, "kit"]))
-    jobs = []
-    for chain in chains:
-        netlists = [Path(args.extracted) / f"{cell}.spice" for cell in chain_cells(chain)]
-        for vdd in args.vdd:
-            jobs += [(chain, vdd, state, header, netlists) for state in STATES]
-    started = time.monotonic()
-    results = measure_all(jobs, Path(args.work) / "runs", args.workers)
-    groups = {}
-    for chain in chains:
-        for vdd in args.vdd:
-            groups[(chain, vdd)] = chain_figures([result for result in results if result.chain == chain and result.vdd == vdd])
-    print(table(groups))
-    runs = sum(result.search.runs + result.ripple.runs for result in results)
-    print(f"{len(jobs)} chains at {args.process}, {args.temp:g} C: {runs} runs, "
-          f"{(time.monotonic() - started) / 60:.1f} min on {args.workers} workers")
+    with work_folder(args.work, TOOL) as folder:
+        header = write_header(folder / "header", args.process, args.temp)
+        jobs = []
+        for chain in chains:
+            netlists = [Path(args.extracted) / f"{cell}.spice" for cell in chain_cells(chain)]
+            for vdd in args.vdd:
+                jobs += [(chain, vdd, state, header, netlists) for state in STATES]
+        started = time.monotonic()
+        results = measure_all(jobs, folder / "runs", args.workers)
+        groups = {}
+        for chain in chains:
+            for vdd in args.vdd:
+                groups[(chain, vdd)] = chain_figures([result for result in results if result.chain == chain and result.vdd == vdd])
+        print(table(groups))
+        runs = sum(result.search.runs + result.ripple.runs for result in results)
+        print(f"{len(jobs)} chains at {args.process}, {args.temp:g} C: {runs} runs, "
+              f"{(time.monotonic() - started) / 60:.1f} min on {args.workers} workers")
     return 0
 
 

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from qugdi import InputError, toggle
-from qugdi.spice import Spice, read_columns
+from qugdi.spice import MARKER, Spice, read_columns, work_folder
 from qugdi.toggle import BITS, RAIL, START_NS, Ripple, Search, ToggleError, judge, search
 from tests.conftest import CELL, ROOT
 
@@ -80,10 +80,9 @@ def wave(period, start, cycles, high, low, edge=0.1, stuck=()):
     """Trapezoids of a period (s) from start, high for the first half, with the listed cycles held low."""
     times, volts = [0.0], [low]
     for index in range(cycles):
-        begin = start + index * period
         top = low if index in stuck else high
         for share, level in ((0, low), (edge, top), (0.5, top), (0.5 + edge, low), (1.0, low)):
-            times.append(begin + share * period)
+            times.append(start + (index + share) * period)
             volts.append(level)
     return times, volts
 
@@ -153,6 +152,106 @@ def test_judge_refuses_a_window_with_no_whole_judged_cycle():
         judged(times, volts, cycles=4)
 
 
+@pytest.mark.parametrize("volts, message", [
+    ([0.0, 1e-9, math.nan], "sample 2 of the waveform is nan V"),
+    ([0.0, 1e-9, math.inf], "sample 2 of the waveform is inf V"),
+], ids=["nan", "infinite"])
+def test_judge_refuses_a_garbled_level(volts, message):
+    times = [0.0, START, START + 12 * PERIOD]
+    with pytest.raises(ToggleError, match=message):
+        judged(times, volts)
+
+
+def test_judge_refuses_a_time_that_goes_back():
+    times, volts = crossed(clean())
+    times[5], times[6] = times[6], times[5]
+    with pytest.raises(ToggleError, match="goes back at sample 6"):
+        judged(times, volts)
+
+
+def crossed(marks, high=VDD, low=0.0, ramp=0.05 * PERIOD):
+    """A waveform that rises first and crosses VDD / 2 at each listed time (s), with a sample on
+    VDD / 2 at each, from one level to the other in a ramp either side."""
+    times, volts = [0.0], [low]
+    for number, moment in enumerate(marks):
+        before, after = (low, high) if number % 2 == 0 else (high, low)
+        times += [moment - ramp, moment, moment + ramp]
+        volts += [before, VDD / 2, after]
+    times.append(START + 13 * PERIOD)
+    volts.append(volts[-1])
+    return times, volts
+
+
+def clean(cycles=13):
+    """Crossing times of a wave at the input's rate, rising a quarter into each cycle and falling
+    three quarters into it."""
+    return [START + (index + share) * PERIOD for index in range(cycles) for share in (0.25, 0.75)]
+
+
+def glitched(cycle):
+    """The clean wave with a fall to VSS and a rise back to VDD while it is high in one cycle."""
+    marks = clean()
+    position = 2 * cycle + 1
+    begin = START + cycle * PERIOD
+    return marks[:position] + [begin + 0.4 * PERIOD, begin + 0.55 * PERIOD] + marks[position:]
+
+
+def test_judge_passes_a_clean_wave():
+    assert judged(*crossed(clean()))
+
+
+def test_judge_fails_a_wave_at_twice_the_rate():
+    marks = [START + (index + share) * PERIOD / 2 for index in range(26) for share in (0.25, 0.75)]
+    times, volts = crossed(marks)
+    assert min(volts) == 0.0 and max(volts) == VDD
+    assert not judged(times, volts)
+
+
+@pytest.mark.parametrize("cycle, verdict", [(3, True), (4, False), (11, False)],
+                         ids=["before_the_first_judged", "first_judged", "last_judged"])
+def test_judge_fails_a_glitch_to_each_rail_in_a_judged_cycle_only(cycle, verdict):
+    assert judged(*crossed(glitched(cycle))) is verdict
+
+
+def test_judge_fails_a_wave_that_crosses_half_the_supply_short_of_each_rail():
+    assert not judged(*crossed(clean(), high=(1 - RAIL) * VDD - 1e-4, low=RAIL * VDD + 1e-4))
+
+
+def test_judge_fails_a_cycle_that_misses_a_crossing_its_neighbour_takes():
+    # cycle 7 falls a tenth into cycle 8, which then falls twice
+    marks = clean()
+    marks[2 * 7 + 1] = START + 8.1 * PERIOD
+    assert not judged(*crossed(marks))
+
+
+BOUNDARY = START + 8 * PERIOD
+
+
+@pytest.mark.parametrize("moved, early, verdict", [
+    ("rise", 0.0, True), ("rise", 0.5, True), ("rise", 2.0, False),
+    ("fall", 0.0, False), ("fall", 0.5, False), ("fall", 2.0, True),
+], ids=["rise_on", "rise_within", "rise_past", "fall_on", "fall_within", "fall_past"])
+def test_judge_gives_a_crossing_on_a_boundary_to_the_cycle_that_begins_there(moved, early, verdict):
+    # The rise of cycle 8 or the fall of cycle 7 moves onto the boundary between them, or early by
+    # a share of TOLERANCE of a period. A moved rise leaves both cycles whole only when cycle 8
+    # owns it, and a moved fall only when cycle 7 does.
+    marks = clean()
+    position = 2 * 8 if moved == "rise" else 2 * 7 + 1
+    marks[position] = BOUNDARY - early * toggle.TOLERANCE * PERIOD
+    times, volts = crossed(marks)
+    assert marks[position] in times and volts[times.index(marks[position])] == VDD / 2
+    assert judged(times, volts) is verdict
+
+
+def test_crossings_of_samples_on_the_level():
+    level = VDD / 2
+    assert toggle.crossings([0.0, 1e-9, 3e-9], [0.0, level, VDD], level) == [(1e-9, True)]
+    assert toggle.crossings([0.0, 1e-9, 2e-9, 3e-9], [VDD, level, level, 0.0], level) == [(1e-9, False)]
+    assert toggle.crossings([0.0, 1e-9, 2e-9], [0.0, level, 0.0], level) == []
+    assert toggle.crossings([0.0, 1e-9, 2e-9], [level, VDD, level], level) == []
+    assert toggle.crossings([0.0, 2e-9], [0.0, VDD], level) == [(1e-9, True)]
+
+
 @pytest.mark.parametrize("rise_ns, fall_ns", [(2.5, 2.4), (2.4, 2.5)], ids=["rise_later", "fall_later"])
 def test_bounds_follow_the_later_edge(rise_ns, fall_ns):
     latency = ripple(rise_ns, fall_ns).latency_ns
@@ -176,6 +275,23 @@ def test_a_ripple_run_whose_input_does_not_cross_fails(monkeypatch):
     monkeypatch.setattr(toggle, "run", lambda *arguments: (times, [0.0] * 3, [0.0] * 3, [0.0] * 3))
     with pytest.raises(ToggleError, match="CI of bit 0 does not cross"):
         toggle.ripple(None, VDD, toggle.HALF_NS)
+
+
+def test_a_chain_that_misses_an_edge_gets_one_run_of_halves_16_times_as_long(monkeypatch):
+    widths = []
+
+    def still(spice, vdd, width_ns, period_ns, stop_ns, step_ns):
+        widths.append((width_ns, period_ns, stop_ns))
+        times = [0.0, START_NS, START_NS + toggle.EDGE_NS, START_NS + width_ns, START_NS + width_ns + toggle.EDGE_NS, stop_ns]
+        pin = [0.0, 0.0, vdd, vdd, 0.0, 0.0]
+        return times, pin, [0.0] * len(times), [0.0] * len(times)
+
+    monkeypatch.setattr(toggle, "run", still)
+    monkeypatch.setattr(toggle, "static_current", lambda spice, vdd, level: 1e-9)
+    found = toggle.ripple(None, VDD, toggle.HALF_NS * (1.2 / VDD) ** 3)
+    assert widths == [(6.0, 12.0, START_NS + 12.0), (96.0, 192.0, START_NS + 192.0)]
+    assert not found.rippled and found.half_ns == 96.0 and found.runs == 2
+    assert "rising edge of CI of bit 0 within 96 ns" in found.problem
 
 
 def ripple(rise_ns, fall_ns):
@@ -458,6 +574,92 @@ def test_kit_figures_without_their_corner_fail_the_bench(tmp_path, capsys):
     assert "--kit needs --corner" in capsys.readouterr().err
     assert bench(tmp_path, "switch_adder", *netlists, extra=["--kit", str(kit), "--corner", "typ_0p80V_25C"]) == 1
     assert "no figures for corner typ_0p80V_25C" in capsys.readouterr().err
+
+
+def test_the_bench_without_a_netlist_stops(tmp_path, capsys):
+    arguments = ["bench", "kit", "--vdd", str(VDD), "--header", str(header(tmp_path)), "--work", str(tmp_path / "work")]
+    with pytest.raises(SystemExit) as stopped:
+        toggle.main(arguments)
+    assert stopped.value.code == 2
+    assert "the following arguments are required: --netlist" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
+
+
+def claimed(tmp_path, work):
+    """The bench on a work folder, with a netlist that does not exist, so that it fails just after
+    it claims the folder."""
+    return bench(tmp_path, "switch_adder", tmp_path / "absent.spice", EXTRACTED / "sg13g2_inv_1.spice",
+                 extra=["--work", str(work)])
+
+
+def marked(work):
+    return (work / MARKER).read_text() == "qugdi.toggle\n"
+
+
+def test_the_bench_refuses_a_folder_of_files_it_did_not_make(tmp_path, capsys):
+    work = tmp_path / "checkout"
+    work.mkdir()
+    (work / "notes.txt").write_text("kept\n")
+    assert claimed(tmp_path, work) == 1
+    error = capsys.readouterr().err
+    assert f"work folder {work}: holds files that qugdi.toggle did not make" in error
+    assert (work / "notes.txt").read_text() == "kept\n"
+    assert sorted(path.name for path in work.iterdir()) == ["notes.txt"]
+
+
+def test_the_bench_empties_and_reuses_a_folder_it_made(tmp_path, capsys):
+    work = tmp_path / "work"
+    assert claimed(tmp_path, work) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+    assert marked(work)
+    (work / "stale.txt").write_text("left by the first run\n")
+    assert claimed(tmp_path, work) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+    assert not (work / "stale.txt").exists()
+    assert marked(work)
+
+
+@pytest.mark.parametrize("where", ["empty", "missing_parent"])
+def test_the_bench_takes_an_empty_or_new_folder(tmp_path, capsys, where):
+    work = tmp_path / "work"
+    if where == "empty":
+        work.mkdir()
+    else:
+        work = tmp_path / "missing" / "parent" / "work"
+    assert claimed(tmp_path, work) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+    assert marked(work)
+
+
+def test_a_second_bench_on_a_held_folder_stops(tmp_path, capsys):
+    work = tmp_path / "work"
+    with work_folder(work, "qugdi.toggle"):
+        assert claimed(tmp_path, work) == 1
+        assert f"work folder {work}: another run of qugdi.toggle holds it" in capsys.readouterr().err
+        assert sorted(path.name for path in work.iterdir()) == [MARKER]
+
+
+def table_run(tmp_path, work):
+    return toggle.main(["table", "absent_adder", "--vdd", str(VDD), "--extracted", str(tmp_path / "absent"),
+                        "--work", str(work), "--workers", "1"])
+
+
+def test_the_table_refuses_a_folder_of_files_it_did_not_make(tmp_path, capsys):
+    work = tmp_path / "checkout"
+    work.mkdir()
+    (work / "notes.txt").write_text("kept\n")
+    assert table_run(tmp_path, work) == 1
+    assert f"work folder {work}: holds files that qugdi.toggle did not make" in capsys.readouterr().err
+    assert sorted(path.name for path in work.iterdir()) == ["notes.txt"]
+
+
+def test_the_table_puts_its_header_and_runs_in_the_folder_it_claims(tmp_path, capsys):
+    work = tmp_path / "work"
+    assert table_run(tmp_path, work) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+    assert marked(work)
+    assert (work / "header" / "header.spice").read_text() == ".lib cornerMOSlv.lib mos_tt\n.temp 25\n"
+    assert (work / "runs" / f"absent_adder_{VDD:g}V_a1b0").is_dir()
 
 
 @pytest.fixture
