@@ -216,13 +216,16 @@ def check_sides(drawing, width, rules):
                 raise InputError(f"{layer} shape {x0} {y0} {x1} {y1} comes within {clear} nm of a cell side")
 
 
-def _space(name, subcircuit, cell_plan, template, rules, router_rules):
+def _space(name, subcircuit, cell_plan, template, rules, router_rules, rounds=None):
     """Place and route, widening each pair of columns that the router or the poly heads name, until both halves fit.
 
-    Every round widens at least one pair, so the rounds are bounded by the count of pairs."""
-    wide = {}
+    Every round but the last raises at least one pair, and a pair is raised only to the column
+    clearance and to the head pitch, each once. The rounds are therefore bounded by twice the count
+    of pairs plus one. A test may pass a smaller bound."""
+    wide, done = {}, 0
     while True:
         placement = placer.place(subcircuit, cell_plan, template, wide)
+        done += 1
         drawings, routings, nets, heads, widen = [], [], [], [], {}
         for index, half in enumerate(placement.halves):
             try:
@@ -244,6 +247,9 @@ def _space(name, subcircuit, cell_plan, template, rules, router_rules):
             heads.append(half_heads)
         if not widen:
             return placement, drawings, routings, nets, heads
+        limit = rounds or 2 * sum(len(half.columns) - 1 for half in placement.halves) + 1
+        if done == limit:
+            raise InputError(f"{name}: the widening of column pairs did not settle in {limit} rounds")
         wide.update(widen)
 
 

@@ -144,10 +144,15 @@ def least_pitch(left, right, template):
     return template.contact_pitch
 
 
-def _positions(sequences, pitches, crossing_slots, template):
-    """x of every column: each half packed from the left, crossing gates of both halves lined up."""
+def _positions(sequences, pitches, crossing_slots, template, cell, rounds=None):
+    """x of every column: each half packed from the left, crossing gates of both halves lined up.
+
+    Floors only rise, and a column's x depends on the floors at and left of it alone, so once the
+    crossings to the left of a crossing hold still, it is lined up within one more round. The rounds
+    are bounded by the count of crossings plus one, the last of which changes nothing."""
+    rounds = rounds or len(crossing_slots) + 1
     floors = [dict() for _ in sequences]
-    while True:
+    for _ in range(rounds):
         positions = []
         for index, sequence in enumerate(sequences):
             xs, x = [], None
@@ -169,6 +174,8 @@ def _positions(sequences, pitches, crossing_slots, template):
                     changed = True
         if not changed:
             break
+    else:
+        raise InputError(f"{cell}: the alignment of crossing gates did not settle in {rounds} rounds")
 
     # columns ahead of a half's first crossing close up to it, leaving the slack at the cell's side
     # rather than in a diffusion
@@ -204,7 +211,7 @@ def place(subcircuit, plan, template, wide=None):
     for index, sequence in enumerate(sequences):
         pitches.append([max(least_pitch(left, right, template), wide.get((index, pair), 0))
                         for pair, (left, right) in enumerate(zip(sequence, sequence[1:]))])
-    positions = _positions(sequences, pitches, crossing_slots, template)
+    positions = _positions(sequences, pitches, crossing_slots, template, plan.cell)
     last = max(xs[-1] for xs in positions if xs)
     width = -(-(last + template.first_column) // 480) * 480
 

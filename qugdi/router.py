@@ -103,7 +103,10 @@ def _spans_clear(a, b, space):
     return a[1] + space <= b[0] or b[1] + space <= a[0]
 
 
-def route(channel, rules):
+def route(channel, rules, dogleg_rounds=None, passes=None):
+    """Trunks, vias and branches of a channel. A test may pass smaller bounds on the dogleg rounds
+    and the assignment passes, past which the route fails."""
+
     def fail(message, pairs=()):
         return RouteError(f"{channel.cell} half {channel.half}: {message}", pairs)
 
@@ -119,8 +122,11 @@ def route(channel, rules):
                         - set(channel.rails))
 
     # doglegs until the constraint graph is acyclic
+    # Each round cuts a net at a column strictly inside one of its pieces, which no earlier cut holds,
+    # so the rounds are bounded by the nets' columns between their ends plus one that finds no cycle.
     cuts = {net: [] for net in trunk_nets}
-    while True:
+    dogleg_rounds = dogleg_rounds or sum(max(len(net_columns[net]) - 2, 0) for net in trunk_nets) + 1
+    for _ in range(dogleg_rounds):
         pieces = _pieces(net_columns, cuts)
         graph = _constraint_graph(stacks, pieces)
         cycle = _find_cycle(graph)
@@ -128,10 +134,12 @@ def route(channel, rules):
             break
         net, x = _dogleg(cycle, graph, pieces, fail)
         cuts[net] = sorted(cuts[net] + [x])
+    else:
+        raise fail(f"the doglegs did not break every cycle of vertical constraints in {dogleg_rounds} rounds")
 
     spans = {name: _span(name, net, columns, channel, rules, fail) for name, (net, columns) in pieces.items()}
     metal = {(x, net): None if (x, net) in slides else (lo, hi) for x, stack in stacks.items() for net, lo, hi in stack}
-    assignment, pads = _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail)
+    assignment, pads = _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail, passes)
 
     # results
     trunks = tuple(Trunk(name, assignment[name], *spans[name]) for name in sorted(pieces))
@@ -419,12 +427,14 @@ def _growth(net, columns, y, slides, metal, rules):
     return total
 
 
-def _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail):
+def _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail, passes=None):
     """Constrained left-edge from the top track down; metal grows by the via pads placed.
 
     A piece first reaches only the tracks that its own straps and pads cover, and waits for them
     while one lies ahead. Each pass that leaves it over lets it reach the tracks of the next least
-    growth, so the passes are bounded by the count of pieces times the count of tracks."""
+    growth, and a pass after which no piece waits is the last. Every other pass raises at least one
+    piece by one of its growth levels, so the passes are bounded by the sum over the pieces of their
+    levels less one, plus one."""
     predecessors = _predecessors(graph, pieces)
     order = sorted(pieces, key=lambda name: (spans[name][0], name))
     tracks = sorted(channel.tracks, reverse=True)
@@ -432,7 +442,8 @@ def _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail):
     levels = {name: sorted(set(growth[name].values())) for name in pieces}
     level = {name: 0 for name in pieces}
     start = dict(metal)
-    while True:
+    passes = passes or sum(len(levels[name]) - 1 for name in pieces) + 1
+    for _ in range(passes):
         reach = {name: [y for y in tracks if growth[name][y] <= levels[name][level[name]]] for name in pieces}
         metal.clear()
         metal.update(start)
@@ -464,6 +475,8 @@ def _assign(channel, rules, stacks, slides, pieces, graph, spans, metal, fail):
             break
         for name in waited:
             level[name] += 1
+    else:
+        raise fail(f"the assignment of tracks did not settle in {passes} passes")
 
     if left_over:
         raise fail(f"{len(channel.tracks)} tracks are not enough; left over: {', '.join(left_over)}",

@@ -5,10 +5,13 @@ import sys
 import klayout.db as db
 import pytest
 
-from qugdi import InputError, cell, devices, layers, netlist, placer, rules as rule_table, template as templates
+from qugdi import (InputError, cell, devices, layers, netlist, placer, plan as plans, rules as rule_table,
+                   template as templates)
 from qugdi.router import Branch, RouterRules, Routing, Trunk
 from qugdi.template import CELL_HEIGHT, HALF_HEIGHT, RAIL_HALF
 from tests.conftest import CELL, ROOT
+
+CASES = ROOT / "tests" / "cases"
 
 RULES = rule_table.load()
 TEMPLATE = templates.make(RULES)
@@ -62,6 +65,21 @@ def test_track_budget(sources, capsys, tracks, good):
         assert status == 1
         assert f"5 tracks used, the plan's budget is {tracks}" in capsys.readouterr().err
         assert not (sources / "gds").exists()
+
+
+# The router names the pair of the gate and its right contact in half a in round 1 and in half b in
+# round 2, since a round stops at the first half that fails. Round 3 fits.
+def test_widening_rounds_bound():
+    name = "qugdi_case_inv2"
+    subcircuit = netlist.read(CASES / name / f"{name}.cdl", name)
+    cell_plan = plans.read(CASES / name / "plan.toml", subcircuit, len(TEMPLATE.tracks))
+    arguments = (name, subcircuit, cell_plan, TEMPLATE, RULES, RouterRules.from_rules(RULES))
+    for rounds in (None, 3):
+        placement = cell._space(*arguments, rounds=rounds)[0]
+        assert [[column.x for column in half.columns] for half in placement.halves] == [[260, 515, 925]] * 2
+    with pytest.raises(InputError) as error:
+        cell._space(*arguments, rounds=2)
+    assert str(error.value) == "qugdi_case_inv2: the widening of column pairs did not settle in 2 rounds"
 
 
 @pytest.mark.parametrize("trunks, chosen", [

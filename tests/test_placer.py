@@ -1,6 +1,6 @@
 import pytest
 
-from qugdi import netlist, placer, plan, rules, template
+from qugdi import InputError, netlist, placer, plan, rules, template
 
 TEMPLATE = template.make(rules.load())
 
@@ -85,3 +85,18 @@ def test_an_internal_node_goes_uncontacted_only_between_equal_widths(widths, con
     placement = placer.place(subcircuit, cell_plan, TEMPLATE)
     lower = placement.halves[0]
     assert any(contact.net == "x" for contact in lower.contacts) == contacted
+
+
+# Round 1 raises half 1 to half 0 at both crossings, which in round 2 carries half 1 100 nm past
+# half 0 at slot 1. Round 3 finds half 0 raised to it there and changes nothing more. Two crossings
+# make 3 the default bound as well.
+def test_crossing_alignment_rounds_bound():
+    sequence = [("contact", 0, ""), ("gate", 0, ""), ("gate", 1, "")]
+    pitches = [[500, 100], [300, 200]]
+    first = TEMPLATE.first_column
+    for rounds in (None, 3):
+        positions = placer._positions([sequence, sequence], pitches, [0, 1], TEMPLATE, "qugdi_test", rounds=rounds)
+        assert positions == [[first, first + 500, first + 700], [first + 200, first + 500, first + 700]]
+    with pytest.raises(InputError) as error:
+        placer._positions([sequence, sequence], pitches, [0, 1], TEMPLATE, "qugdi_test", rounds=2)
+    assert str(error.value) == "qugdi_test: the alignment of crossing gates did not settle in 2 rounds"

@@ -9,9 +9,9 @@ RULES = RouterRules(via_half=95, trunk_end=145, trunk_space=210, pad_half=145, m
 TRACKS = tuple(range(140, 4000, 420))
 
 
-def channel(*terminals, tracks=TRACKS, pins=None, x_min=-1000, x_max=10000):
+def channel(*terminals, tracks=TRACKS, pins=None, x_min=-1000, x_max=10000, rails=()):
     return Channel("qugdi_test", "sum", tuple(tracks), tuple(Terminal(*item) for item in terminals),
-                   pins or {}, x_min, x_max)
+                   pins or {}, x_min, x_max, rails)
 
 
 def check(routing, channel):
@@ -107,6 +107,22 @@ def test_cycle_broken_by_dogleg():
     assert split.lo == routing.assignment["A/2"] - 145 and split.hi == max(3300, routing.assignment["A/1"] + 145)
 
 
+# Two copies of CYCLE side by side need a dogleg each, so a third round finds no cycle. Each copy
+# has one column between its ends, which makes 3 the default bound as well.
+def test_dogleg_rounds_bound():
+    copy = tuple((net.replace("A", "C").replace("B", "D"), x + 3000, lo, hi) for net, x, lo, hi in CYCLE)
+    case = channel(*CYCLE, *copy)
+    for rounds in (None, 3):
+        routing = route(case, RULES, dogleg_rounds=rounds)
+        check(routing, case)
+        assert sorted(routing.assignment) == ["A/1", "A/2", "B", "C/1", "C/2", "D"]
+    with pytest.raises(RouteError) as error:
+        route(case, RULES, dogleg_rounds=2)
+    assert str(error.value) == ("qugdi_test half sum: the doglegs did not break every cycle of vertical "
+                                "constraints in 2 rounds")
+    assert error.value.pairs == ()
+
+
 def test_cycle_without_dogleg_column():
     case = channel(("A", 0, 3000, 3300), ("B", 0, 500, 800), ("B", 1000, 3000, 3300), ("A", 1000, 500, 800))
     with pytest.raises(RouteError, match=r"qugdi_test half sum: vertical constraints A above B above A"):
@@ -164,6 +180,11 @@ def test_column_limits_pass():
     check(route(case, RULES), case)
 
 
+def test_a_trunk_range_of_one_nm_is_accepted():
+    case = channel(("A", 0, 500, 800), x_min=500, x_max=501)
+    assert route(case, RULES).trunks == ()
+
+
 def test_trunk_may_end_on_the_range():
     case = channel(("A", 0, 500, 800), ("A", 500, 500, 800), x_min=-145, x_max=645)
     routing = route(case, RULES)
@@ -173,6 +194,8 @@ def test_trunk_may_end_on_the_range():
 
 @pytest.mark.parametrize("terminals, settings, message", [
     ([("A", 0, 500, 800), ("B", 0, 979, 1200)], {}, "column x = 0 cannot be routed: A ends at 800"),
+    ([("A", 0, 500, 800), ("B", 0, 801, 1200)], {}, "A ends at 800 and B begins at 801, closer than 180 nm"),
+    ([("A", 0, 500, 800), ("B", 0, 800, 1200)], {}, "A from 500 to 800 and B from 800 to 1200 interleave"),
     ([("A", 0, 100, 200), ("A", 0, 900, 1000), ("B", 0, 450, 550)], {}, "A from 100 to 1000 and B from 450"),
     ([("A", 0, 800, 500)], {}, "terminal of A at x = 0 runs from 800 to 500"),
     ([("A", 0, 500, 500)], {}, "terminal of A at x = 0 runs from 500 to 500"),
@@ -188,6 +211,11 @@ def test_trunk_may_end_on_the_range():
     ([("A", 0, 500, 800), ("A", 500, 500, 800)], {"x_min": -144}, "trunk of A from -145 to 645 leaves"),
     ([("A", 0, 500, 800), ("A", 500, 500, 800)], {"x_max": 644}, "trunk of A from -145 to 645 leaves"),
     ([("A", 0, 500, 800)], {"tracks": (140, 560, 140)}, "name one y twice"),
+    ([("A", 0, 500, 800)], {"x_min": 500, "x_max": 500}, "garbled trunk range x_min 500, x_max 500"),
+    ([("A", 0, 500, 800)], {"x_min": 501, "x_max": 500}, "garbled trunk range x_min 501, x_max 500"),
+    ([("A", 0, 500, 800)], {"x_min": 0.5}, "garbled trunk range x_min 0.5"),
+    ([("A", 0, 500, 800)], {"rails": ("VSS", 5)}, "garbled rails ('VSS', 5)"),
+    ([("A", 0, 500, 800)], {"rails": "VSS"}, "garbled rails 'VSS'"),
 ])
 def test_garbled_input(terminals, settings, message):
     with pytest.raises(RouteError, match="qugdi_test half sum: ") as error:
@@ -234,6 +262,23 @@ def test_a_close_neighbour_keeps_a_piece_off_the_nearer_track():
     assert pad.lo - 1150 >= RULES.m1_space
 
 
+# B, C and D cover every track, each trunk clashes with the one before it, and they take 1400, 980
+# and 560 in turn. A covers only 560 and clashes with C and D alone, so it waits two passes and
+# takes 1400 in the third. A's three levels and one level each of the others make 3 the default.
+def test_assignment_passes_bound():
+    case = channel(("B", 0, 415, 1545), ("B", 1500, 415, 1545), ("C", 500, 415, 1545), ("C", 3000, 415, 1545),
+                   ("D", 1000, 415, 1545), ("D", 3500, 415, 1545), ("A", 2000, 415, 705), ("A", 4000, 415, 705),
+                   tracks=(560, 980, 1400))
+    for passes in (None, 3):
+        routing = route(case, RULES, passes=passes)
+        check(routing, case)
+        assert routing.assignment == {"A": 1400, "B": 1400, "C": 980, "D": 560}
+    with pytest.raises(RouteError) as error:
+        route(case, RULES, passes=2)
+    assert str(error.value) == "qugdi_test half sum: the assignment of tracks did not settle in 2 passes"
+    assert error.value.pairs == ()
+
+
 def test_a_piece_kept_off_every_track_names_the_pair_to_widen():
     case = channel(("B", 0, 550, 3190), ("B", 1500, 550, 1150), ("A", 255, 785, 1215, (1000, 3000)),
                    ("A", 2000, 550, 1150))
@@ -248,6 +293,27 @@ def test_a_piece_kept_off_every_track_names_the_pair_to_widen():
 def test_close_columns_of_one_net_may_meet():
     case = channel(("A", 0, 500, 800), ("A", 255, 500, 800))
     check(route(case, RULES), case)
+
+
+# M's least growth is on 980, which brings its Metal1 at x = 0 to 1125, so T above it must begin
+# 180 nm higher. At 179 nm M takes 560, the next track below, which A at the bottom still allows.
+@pytest.mark.parametrize("gap, track", [(180, 980), (179, 560)])
+def test_a_middle_piece_keeps_its_metal1_apart_from_the_net_above(gap, track):
+    case = channel(("A", 0, 0, 200), ("M", 0, 700, 1000), ("T", 0, 1125 + gap, 2100),
+                   ("M", 1000, 835, 1125), ("T", 2000, 1675, 1965))
+    routing = route(case, RULES)
+    check(routing, case)
+    assert routing.assignment == {"M": track, "T": 1820}
+
+
+# B's least growth is on 560, which brings its Metal1 at x = 0 to 705 under M. T at the top of the
+# column stands far above, so only M decides.
+@pytest.mark.parametrize("gap, track", [(180, 560), (179, 140)])
+def test_a_bottom_piece_of_three_keeps_its_metal1_apart_from_the_net_above(gap, track):
+    case = channel(("B", 0, 100, 400), ("M", 0, 705 + gap, 1000), ("T", 0, 1500, 1800), ("B", 1000, 415, 705))
+    routing = route(case, RULES)
+    check(routing, case)
+    assert routing.assignment == {"B": track}
 
 
 # N1 and N2 straps cover only track 980 and P straps only 2660; plain left-edge from the top
@@ -283,22 +349,32 @@ def test_a_pad_slides_to_its_track_within_its_range(slide, centre):
     assert (pad.lo, pad.hi) == (min(centre - 215, 2660 - 145), max(centre + 215, 2660 + 145))
 
 
+# a slide of equal ends is a pad that cannot move
+def test_a_pad_whose_slide_has_equal_ends_stays_put():
+    case = channel(("G", 0, 1385, 1815, (1600, 1600)), ("G", 1000, 550, 1150))
+    routing = route(case, RULES)
+    check(routing, case)
+    assert routing.assignment == {"G": 1400}
+    assert routing.pads == {(0, "G"): 1600}
+
+
 def test_a_sliding_pad_must_stand_alone_in_its_column():
     case = channel(("G", 0, 1385, 1815, (1000, 2000)), ("H", 0, 2300, 2600), ("G", 1000, 550, 1150))
     with pytest.raises(RouteError, match="the pad of G at x = 0 slides"):
         route(case, RULES)
 
 
-@pytest.mark.parametrize("slide", [(2000, 1000), (1000,), [1000, 2000], (1000.0, 2000)])
+@pytest.mark.parametrize("slide", [(2000, 1000), (1601, 1600), (1000,), [1000, 2000], (1000.0, 2000)])
 def test_a_garbled_slide_is_refused(slide):
     with pytest.raises(RouteError, match="garbled slide"):
         route(channel(("G", 0, 1385, 1815, slide), ("G", 1000, 550, 1150)), RULES)
 
 
-def test_rail_nets_hold_metal1_and_take_no_trunk():
+@pytest.mark.parametrize("rails", [("VSS",), ["VSS"]])
+def test_rail_nets_hold_metal1_and_take_no_trunk(rails):
     case = Channel("qugdi_test", "sum", TRACKS, (Terminal("VSS", 0, 0, 900), Terminal("VSS", 1000, 0, 900),
                                                  Terminal("A", 255, 1400, 1700), Terminal("A", 1255, 1400, 1700)),
-                   {}, -1000, 10000, ("VSS",))
+                   {}, -1000, 10000, rails)
     routing = route(case, RULES)
     assert [trunk.net for trunk in routing.trunks] == ["A"]
     assert routing.assignment["A"] >= 900 + 180 + 145
