@@ -98,9 +98,15 @@ LIBERTY_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|(//[^\n]*)|("(?:[^"\\]|\\.)*")|([
                            re.S)
 
 
-def _tokens(text, path):
+def _tokens(text, path, most_rounds=None):
+    """Tokens of a Liberty text with their lines.
+
+    Every match takes at least one character, so a text of n characters ends within n + 1 rounds,
+    the last of which finds only blanks or an unreadable rest."""
+    if most_rounds is None:
+        most_rounds = len(text) + 1
     position, line = 0, 1
-    while True:
+    for _ in range(most_rounds):
         match = LIBERTY_TOKEN.match(text, position)
         if not match:
             rest = text[position:]
@@ -118,6 +124,8 @@ def _tokens(text, path):
             yield mark, mark, line
         line += match.group(match.lastindex).count("\n")
         position = match.end()
+    raise InputError(f"{path}:{line}: the token loop of liberty._tokens ran its {most_rounds} rounds "
+                     f"short of the file's end")
 
 
 def read(path):

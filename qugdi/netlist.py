@@ -56,6 +56,8 @@ def read(path, name):
             break
     if start is None:
         raise InputError(f"{path}:1: no .SUBCKT {name}")
+    if not ports:
+        raise InputError(f"{path}:{start}: .SUBCKT {name} has no ports")
 
     directions, devices, names = {}, [], set()
     for number in range(start + 1, len(lines) + 1):

@@ -1,8 +1,9 @@
+import re
 import shutil
 
 import pytest
 
-from qugdi import cell, rules, verilog
+from qugdi import InputError, cell, liberty, rules, verilog
 from tests.conftest import CELL, ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -30,6 +31,7 @@ READER_ERRORS = [
     ("cdl_size_garbled.cdl", "cdl", f"{CASE_CELL}.cdl:7", "garbled size"),
     ("cdl_size_not_finite.cdl", "cdl", f"{CASE_CELL}.cdl:7", "not a finite number"),
     ("cdl_model_unknown.cdl", "cdl", f"{CASE_CELL}.cdl:7", "unknown device model"),
+    ("cdl_no_ports.cdl", "cdl", f"{CASE_CELL}.cdl:2", f".SUBCKT {CASE_CELL} has no ports"),
     (None, "cdl", f"{CASE_CELL}.cdl", "cannot read the schematic"),
 
     ("plan_placed_twice.toml", "plan", "plan.toml:22", "placed twice"),
@@ -147,3 +149,28 @@ def test_function_with_operators_to_the_limit(case_sources):
     shutil.copy(CASES / "function_operators_limit.toml", case_sources / SOURCES["function"])
     assert write_verilog(case_sources, CASE_CELL) == 0
     assert "assign Z = B" + " ^ A" * 200 + ";" in (case_sources / "verilog" / "cells.v").read_text()
+
+
+# ten tokens and a last round that finds only the final newline
+@pytest.mark.parametrize("most_rounds, good", [(11, True), (10, False)])
+def test_liberty_tokens_to_the_round_limit(most_rounds, good):
+    path = CASES / "liberty_rounds.lib"
+    text = path.read_text()
+    if good:
+        tokens = list(liberty._tokens(text, path, most_rounds=most_rounds))
+        assert [token[1] for token in tokens] == ["library", "(", "rounds", ")", "{", "delay_model", ":",
+                                                  "table_lookup", ";", "}"]
+        assert liberty.read(path).attributes == {"delay_model": "table_lookup"}
+    else:
+        with pytest.raises(InputError, match=re.escape(f"{path}:3: the token loop of liberty._tokens ran its 10 rounds")):
+            list(liberty._tokens(text, path, most_rounds=most_rounds))
+
+
+# one token for each character and no final newline take the length plus one rounds
+def test_liberty_tokens_of_one_character_each_fit_the_default_limit():
+    path = CASES / "liberty_rounds_one_character.lib"
+    text = path.read_text()
+    assert len(text) == 7
+    assert [token[0] for token in liberty._tokens(text, path)] == ["(", ")", "{", "}", ":", ";", ","]
+    with pytest.raises(InputError, match="ran its 7 rounds"):
+        list(liberty._tokens(text, path, most_rounds=len(text)))

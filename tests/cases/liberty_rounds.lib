@@ -1,0 +1,3 @@
+library (rounds) {
+  delay_model : table_lookup;
+}
