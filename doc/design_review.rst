@@ -82,7 +82,8 @@ First review
        bound, inside and above the top bound, and on ones that flip, with the result, the run
        count and the flag; the cycle judge on waveforms just within and just past 10 % of each
        rail, with a failing cycle just before and at L plus one period; a missing or truncated
-       waveform fails.
+       waveform fails. Each judged cycle must also own one rising and one falling crossing of
+       half the supply, and synthetic waves at twice the rate or with a full-swing glitch fail.
    * - 8
      - The contacted gate pitch is 0.51 um, so branches on the 0.48 um grid drift off the
        contacts.

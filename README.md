@@ -60,7 +60,7 @@ prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 
 | figure | qugdi_fa_cmos28_1 | run |
 |---|---|---|
-| area | 39.92 um2 | `make check`, figure area_um2 of `build/signoff/qugdi/report.json` |
+| area | 39.92 um2 | `make check`, the goal on `qugdi_fa_cmos28_1.area_um2` in `build/signoff/qugdi/report.json` |
 | wiring capacitance | 11.05 fF | `make check`, figure wiring_fF (pex) |
 | tracks used | 5 of 6 in each half | `make`, the line that `python3 -m qugdi.cell` prints |
 | CI to CO, A = 1, B = 0 | 127.2 ps rising, 124.8 ps falling | `make carry-balance` |
@@ -161,6 +161,14 @@ outputs have not settled within 2 % of the rail is run again with a window twice
 five times, and then stops the characterisation. A missing or garbled netlist and any ngspice
 error stop it too, and no Liberty is written. `make lib` prints the tables, runs and minutes.
 
+The run folders lie in the folder that `--work` names, `build/characterise` by default. The
+characteriser makes that folder, with its parents, or takes an empty one, and writes its marker
+`.qugdi_work` there. Later runs empty only a folder that holds the characteriser's own marker. Any
+other folder that is not empty is refused with a message that names it, so that a mistyped path
+deletes nothing. The characteriser locks the marker for the whole run, so a second run on the same
+folder stops at once with a message and never shares its run folders. The toggle bench treats its
+`--work` folder the same way, with a marker of its own.
+
 Each cell's `cell_footprint` is the `footprint` of its `function.toml`. Every full adder of the
 library has the footprint `fa`, so that a tool which swaps cells of equal footprint, as the ORFS
 platform does, may swap one adder for another or for a later drive. The characteriser refuses two
@@ -201,8 +209,13 @@ Each state at one supply runs in one ngspice process with one thread, as follows
    gets the bound and the clipped flag. Otherwise 8 bisection steps follow, and the rate is the
    highest that passed, within a 256th of the span between the bounds.
 4. A step at one rate runs for L plus four periods, rounded up to whole periods. It passes when CO
-   of bit 15 comes within 10 % of each rail in every cycle of the input that starts after L plus
-   one period.
+   of bit 15 comes within 10 % of each rail, and crosses half the supply exactly once rising and
+   once falling, in every cycle of the input that starts after L plus one period.
+
+A cycle runs from one rising edge of CI of bit 0 to the next. A crossing that falls on a cycle's
+boundary, or within a millionth of a period before it, belongs to the cycle that begins there. A
+CO that glitches or toggles at twice the input's rate therefore fails, even where it reaches both
+rails.
 
 ngspice runs with `reltol=1e-3` and a largest step of a 400th of the half pulse in the ripple run,
 and of the lesser of L / 160 and a 40th of the period in a step. Step control alone put L of the
@@ -223,7 +236,9 @@ In the run of `pytest -s tests/test_toggle_rate.py` made for issue 10 on 20 Dece
 | 0.95 times, 2125.8 MHz | greatest 1.240 V, least -0.031 V | pass |
 | 1.05 times, 2349.5 MHz | greatest 1.200 V, least 1.200 V | fail |
 
-The chain passes a pulse whole or not at all, so the rate is a sharp edge.
+The chain passes a pulse whole or not at all, so the rate is a sharp edge. The deck judges the
+rails alone and counts no crossings, so it would not catch a chain that glitches. The bench's count
+of crossings is held by tests on synthetic waveforms in `tests/test_toggle.py`.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -259,8 +274,10 @@ In sign-off the bench reads the kit chain's figures at its corner from `benches/
 prints each beside its own as `kit_NAME`, with the ratio as `ratio_NAME`. `make study` writes that
 file with `python3 -m qugdi.toggle record` from the study run's `spec/values.csv`, and its first
 lines name that run. The kit chain runs only there, as the design review's finding 11 asks, since
-in CI it would about double the bench's minutes. The spec rows of `signoff/qugdi.limits.toml` hold the lower
-toggle rate, both states' delays, skew shares and energies at each of the two corners, and record
+in CI it would about double the bench's minutes. The spec rows of `signoff/qugdi.limits.toml` name
+their cell, qugdi_fa_cmos28_1, so that they judge that chain whatever else the bench runs. Another
+chain enters CI only as a bench of its own name, with its rows in `signoff/qugdi.toml`. The rows
+hold the lower toggle rate, both states' delays, skew shares and energies at each of the two corners, and record
 the kit's figures as stretch rows. The balance rows (`balance_1p2`, `balance_0p8`) hold the
 architecture's limit of 15 % on the greater skew share of the two states, and the skew row of each
 state holds the same limit.
@@ -278,11 +295,21 @@ signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pen
 
 | file | holds |
 |---|---|
-| `signoff/qugdi.limits.toml` | the specification's part: kind, kit, the corners with their Liberty, and the spec rows |
+| `signoff/qugdi.limits.toml` | the specification's part: kind, kit, the corners with their Liberty, the spec rows and the goal on the area of qugdi_fa_cmos28_1 |
 | `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, the toggle bench, rebuilt views and planted faults |
 | `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the library's cells and the kit chain's toggle bench |
 | `signoff/qugdi_study.limits.toml` | the study's specification: kind, kit, corners and the kit chain's stretch rows |
 | `signoff/pending` | every failing item, and every cell, view, corner, bench, block and fault not built yet |
+
+The two limits files are copies of the locked specification, and sign-off's lock check fails when
+either differs from the locked copy. They are never edited here. The rows of a cell or bench built
+after the lock go in the configuration file, `signoff/qugdi.toml` or `signoff/qugdi_study.toml`,
+and sign-off adds them to the locked rows.
+
+The area of qugdi_fa_cmos28_1 is bounded by a goal of at most 40.0 um2 on the figure
+`qugdi_fa_cmos28_1.area_um2`, which sign-off's lvs check gives as the area of the cell's
+boundary. A spec row on the same figure would read the layout's bounding box instead, which the
+NWell and the rails pass by 0.24 and 0.22 um as in the kit's cells.
 
 ## Layout generator
 
@@ -356,7 +383,7 @@ LEF writer.
 | `qugdi/cell.py` | one cell from CDL and plan to GDS (`python3 -m qugdi.cell`) |
 | `qugdi/lef.py` | LEF from the GDS (`python3 -m qugdi.lef`), and the cell sizes that other modules read from it |
 | `qugdi/function.py` | the cells' functions from `cells/NAME/function.toml`, read once for the Verilog model and the characteriser |
-| `qugdi/spice.py` | one ngspice process in pipe mode in its own run folder, waveform reading, crossings and integrals |
+| `qugdi/spice.py` | one ngspice process in pipe mode in its own run folder, waveform reading, crossings and integrals, and the work folders of the characteriser and the toggle bench |
 | `qugdi/liberty.py` | writes and reads Liberty, and holds the reference entry that the Verilog delays and the datasheets quote |
 | `qugdi/characterise.py` | Liberty from ngspice runs on the extracted netlists (`python3 -m qugdi.characterise`) |
 | `qugdi/verilog.py` | the Verilog model, with delays from the typical Liberty |
@@ -368,6 +395,9 @@ modules import nothing of characterisation, and the characteriser and the toggle
 `qugdi/spice.py` and import nothing of each other.
 
 A missing or garbled rule table, CDL or plan stops the build with a message that names the file and
-line, and no GDS is written. A half's track budget may not exceed the template's tracks. A function
+line, and no GDS is written. A half's track budget may not exceed the template's tracks. Each loop
+of the generator and the Liberty reader that repeats until nothing changes has a bound by count that
+a correct input cannot reach, argued beside it in the code, and past it the build stops with a
+message that names the cell or file and the loop. A function
 in `function.toml` is refused the same way when it nests parentheses deeper than 100 or puts more than
 200 operators between its output and an input, so that neither reader meets Python's recursion limit.
