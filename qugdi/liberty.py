@@ -94,6 +94,10 @@ class Group:
         return found[0]
 
 
+# groups may nest this deep; a Liberty library nests about five, and a deeper file would meet
+# Python's recursion limit in the reader
+DEPTH = 100
+
 LIBERTY_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|(//[^\n]*)|("(?:[^"\\]|\\.)*")|([-+A-Za-z0-9_.!&|^\'\[\]]+)|([(){}:;,])|(\\\n))',
                            re.S)
 
@@ -161,7 +165,9 @@ def read(path):
         take(")")
         return values
 
-    def group(kind, line):
+    def group(kind, line, level=1):
+        if level > DEPTH:
+            raise InputError(f"{path}:{line}: groups nest deeper than {DEPTH}")
         current = Group(kind, arguments(), line=line)
         take("{")
         while position < len(tokens) and tokens[position][0] != "}":
@@ -171,7 +177,7 @@ def read(path):
                 current.attributes[name] = take("word", "string")[1]
                 take(";")
             elif tokens[position + 1:position + 2] and _is_group(position):
-                current.groups.append(group(name, name_line))
+                current.groups.append(group(name, name_line, level + 1))
             else:
                 current.complex[name] = arguments()
                 if position < len(tokens) and tokens[position][0] == ";":

@@ -174,3 +174,28 @@ def test_liberty_tokens_of_one_character_each_fit_the_default_limit():
     assert [token[0] for token in liberty._tokens(text, path)] == ["(", ")", "{", "}", ":", ";", ","]
     with pytest.raises(InputError, match="ran its 7 rounds"):
         list(liberty._tokens(text, path, most_rounds=len(text)))
+
+
+def nested(tmp_path, levels):
+    path = tmp_path / "nested.lib"
+    path.write_text("library (nested) {\n" + "group () {\n" * (levels - 1) + "}\n" * levels)
+    return path
+
+
+# the library group counts as the first level
+def test_liberty_groups_nested_to_the_limit(tmp_path):
+    group = liberty.read(nested(tmp_path, liberty.DEPTH))
+    for _ in range(liberty.DEPTH - 1):
+        assert len(group.groups) == 1
+        group = group.groups[0]
+    assert not group.groups
+
+    path = nested(tmp_path, liberty.DEPTH + 1)
+    with pytest.raises(InputError, match=re.escape(f"{path}:{liberty.DEPTH + 1}: groups nest deeper than {liberty.DEPTH}")):
+        liberty.read(path)
+
+
+def test_liberty_nested_past_the_recursion_limit_is_refused(tmp_path):
+    path = nested(tmp_path, 3000)
+    with pytest.raises(InputError, match="groups nest deeper than"):
+        liberty.read(path)

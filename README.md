@@ -167,7 +167,8 @@ characteriser makes that folder, with its parents, or takes an empty one, and wr
 other folder that is not empty is refused with a message that names it, so that a mistyped path
 deletes nothing. The characteriser locks the marker for the whole run, so a second run on the same
 folder stops at once with a message and never shares its run folders. The toggle bench treats its
-`--work` folder the same way, with a marker of its own.
+`--work` folder the same way, with a marker of its own. A work folder left by a build from before
+the marker has none and is refused until it is deleted, as `make clean` does.
 
 Each cell's `cell_footprint` is the `footprint` of its `function.toml`. Every full adder of the
 library has the footprint `fa`, so that a tool which swaps cells of equal footprint, as the ORFS
