@@ -1,5 +1,7 @@
 import json
 import math
+import threading
+import time
 
 import pytest
 
@@ -724,3 +726,28 @@ def test_toggle_verdict_against_ngspice_measures(chain):
         low, high = toggle.extremes(times, out, begin * 1e-9, end * 1e-9)
         assert high == pytest.approx(found[f"high{index}"], abs=0.002)
         assert low == pytest.approx(found[f"low{index}"], abs=0.002)
+
+
+# more jobs than workers, and fewer, so that the pool takes the lesser. Each job holds its worker
+# until as many as the pool allows have started together, and a little longer, so that a larger
+# pool shows.
+@pytest.mark.parametrize("count, jobs, most", [(2, 5, 2), (5, 2, 2)])
+def test_measure_all_runs_no_more_chains_at_once_than_its_workers(tmp_path, monkeypatch, count, jobs, most):
+    changed = threading.Condition()
+    running, peak = [0], [0]
+
+    def measure(chain, state, vdd, header, netlists, folder):
+        with changed:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+            changed.notify_all()
+            assert changed.wait_for(lambda: peak[0] >= most, timeout=60)
+        time.sleep(0.1)
+        with changed:
+            running[0] -= 1
+        return folder.name
+
+    monkeypatch.setattr(toggle, "measure", measure)
+    work = [(f"chain{index}", 1.2, "a1b0", "header.spice", []) for index in range(jobs)]
+    assert toggle.measure_all(work, tmp_path, count) == [f"chain{index}_1.2V_a1b0" for index in range(jobs)]
+    assert peak[0] == most
