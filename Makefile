@@ -5,6 +5,8 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1
 FASTEST := qugdi_fa_cmos28_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C typ_0p80V_25C
 TYPICAL := typ_1p20V_25C
+RCA16 := cmos28 kit
+CORES := $(shell nproc)
 
 VENV := build/venv
 RUN := $(VENV)/bin/python
@@ -18,9 +20,9 @@ DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 LAYOUT := $(foreach module,__init__ rules layers netlist plan template devices placer router cell,qugdi/$(module).py)
 SOURCES := $(LAYOUT) tech/sg13g2_rules.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/plan.toml)
 
-.PHONY: all machine gds cells verilog extract lib datasheet-sources datasheets views check test signoff toggle lowvdd study pass-levels carry-balance clean
+.PHONY: all machine gds cells verilog extract lib datasheet-sources datasheets views sampler blocks check test signoff toggle lowvdd study pass-levels carry-balance clean
 
-all: machine cells verilog extract lib datasheet-sources
+all: machine cells verilog extract lib datasheet-sources sampler
 
 # what the machine must have, named before anything runs
 machine:
@@ -28,6 +30,9 @@ machine:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH; the benches and tests simulate with it" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "$(SIGNOFF) is not on PATH; the project needs it to extract and sign off" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts; the blocks are placed and routed with it" >&2; exit 1; }
+	@command -v openroad >/dev/null || { echo "openroad is not on PATH; ORFS and the blocks' timing need it" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH; the tests simulate the blocks' netlists with it" >&2; exit 1; }
 
 # python environment, made once from the pinned requirements
 $(READY): requirements.txt | machine
@@ -77,6 +82,50 @@ datasheets: datasheet-sources
 	mkdir -p doc/datasheets
 	cp build/datasheets/* doc/datasheets/
 
+# blocks through ORFS, each in a work folder of its own under build/blocks/work, its results copied
+# to build/blocks/NAME. The logs up to the floorplan are checked before the flow goes on, because
+# ORFS routes a cell that has no Liberty and exits 0. MAKEFLAGS is cleared so that ORFS sees none of this make's.
+BLOCK_RESULTS := 6_final.odb 6_final.gds 6_final.spef 6_final.sdc 6_final.v
+BLOCK_METRICS := 6_report.json 5_2_route.json
+FLOW_LOGS := 1_synth.log 2_1_floorplan.log
+BLOCK_LIBERTY := build/lib/qugdi_$(TYPICAL).lib build/lib/qugdi_slow_1p08V_125C.lib
+ORFS = { MAKEFLAGS= make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(2)/config.mk \
+	WORK_HOME=$(CURDIR)/build/blocks/work/$(1) NUM_CORES=$(CORES) $(3) >> build/blocks/work/$(1)/flow.txt 2>&1 || \
+	{ tail -n 30 build/blocks/work/$(1)/flow.txt; echo "ORFS failed on $(1); its output is in build/blocks/work/$(1)/flow.txt" >&2; false; }; }
+FLOW = rm -rf build/blocks/work/$(1) build/blocks/$(1) && mkdir -p build/blocks/work/$(1) build/blocks/$(1) && \
+	$(call ORFS,$(1),$(2),$(3) floorplan) && \
+	$(RUN) -m qugdi.blocks guard $(FLOW_LOGS:%=build/blocks/work/$(1)/logs/ihp-sg13g2/$(1)/base/%) \
+		--liberty build/lib/qugdi_$(TYPICAL).lib && \
+	$(call ORFS,$(1),$(2),$(3)) && \
+	cp $(BLOCK_RESULTS:%=build/blocks/work/$(1)/results/ihp-sg13g2/$(1)/base/%) \
+		$(BLOCK_METRICS:%=build/blocks/work/$(1)/logs/ihp-sg13g2/$(1)/base/%) build/blocks/$(1)/
+BLOCK_INPUTS := $(GDS) build/lef/qugdi.lef $(BLOCK_LIBERTY) qugdi/blocks.py | $(READY)
+
+sampler: build/blocks/sampler/6_final.odb
+
+build/blocks/netlists/sampler.v: signoff/qugdi.toml qugdi/blocks.py qugdi/netlist.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(READY)
+	$(RUN) -m qugdi.blocks sampler signoff/qugdi.toml --name sampler --out $@
+
+build/blocks/sampler/6_final.odb: build/blocks/netlists/sampler.v blocks/sampler/config.mk blocks/sampler/constraint.sdc $(BLOCK_INPUTS)
+	@$(call TIMED,$(call FLOW,sampler,sampler,),blocks)
+
+# the 16-bit adders of each topology, built by make blocks and make study, never by make or CI
+RCA16_BLOCKS := $(RCA16:%=build/blocks/rca16_%/6_final.odb)
+
+build/blocks/netlists/rca16_kit.v: qugdi/blocks.py | $(READY)
+	$(RUN) -m qugdi.blocks rca kit --name rca16_kit --out $@
+
+build/blocks/netlists/rca16_%.v: qugdi/blocks.py qugdi/netlist.py cells/qugdi_fa_%_1/qugdi_fa_%_1.cdl | $(READY)
+	$(RUN) -m qugdi.blocks rca qugdi_fa_$*_1 --name rca16_$* --out $@
+
+build/blocks/rca16_%/6_final.odb: build/blocks/netlists/rca16_%.v blocks/rca16/config.mk blocks/rca16/constraint.sdc $(BLOCK_INPUTS)
+	@$(call TIMED,$(call FLOW,rca16_$*,rca16,TOPOLOGY=$*),block rca16_$*)
+
+# the adders' figures at the typical corner, STA with the kit's own Liberty under PDK_ROOT and ours
+blocks: sampler $(RCA16_BLOCKS)
+	$(RUN) -m qugdi.blocks figures $(RCA16:%=build/blocks/rca16_%) --out build/blocks/figures.json \
+		--liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(TYPICAL).lib --liberty build/lib/qugdi_$(TYPICAL).lib
+
 # committed views, copied from the build
 views: cells verilog lib
 	cp build/lef/qugdi.lef build/lef/qugdi_site.lef lef/
@@ -104,7 +153,7 @@ lowvdd: $(EXTRACTED) $(KIT_EXTRACTED) | $(READY)
 	@$(call TIMED,$(RUN) -m qugdi.toggle table $(FASTEST) --vdd 1.2 --vdd 0.8 --vdd 0.6,lowvdd)
 
 # the study configuration run whole, then the kit chain's figures kept by corner
-study: cells verilog lib | $(READY)
+study: cells verilog lib blocks | $(READY)
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi_study.toml,study)
 	$(RUN) -m qugdi.toggle record build/signoff/qugdi_study --out benches/kit_chain.toml
 

@@ -282,15 +282,22 @@ Fourth review
      - Building every block in CI broke the blocks' time.
      - high
      - ``make`` and CI build only the samplers, and ``make blocks`` and ``make study`` the
-       RCA16 blocks. Rows ``plan:block:sampler`` and the ``plan:block:rca16_*`` rows.
-     - not built yet
+       RCA16 blocks.
+     - ``make`` builds the sampler and prints its minutes as the stage ``blocks``, which
+       ``.ci/run`` shows. The RCA16 targets hang only on ``make blocks`` and ``make study``.
+       In the run of ``make blocks`` made for issue 20 on 8 cores the sampler took 2.3 minutes
+       and each RCA16 2.0 to 2.1. The second sampler waits for qugdi_fa_gdi14_1
+       (``plan:block:sampler_1v2``).
    * - 18
      - One study configuration could not hold every RCA16, since sign-off runs logic on each at
        every corner and rca16_gdi14 does not ripple at 0.8 V.
      - medium
      - rca16_gdi14 in a study configuration of the 1.2 V-only cells, each RCA16 with its own
-       ``step_ns``. Rows ``plan:block:rca16_*``.
-     - not built yet
+       ``step_ns``.
+     - not covered yet. rca16_cmos28 and rca16_kit are routed by ``make blocks`` but are not
+       yet cells of the study configuration, which issue 21 adds
+       (``plan:bench:toggle_blocks``). The other RCA16 blocks wait for their cells
+       (``plan:block:rca16_*``).
    * - 19
      - The toggle bench had no result for a chain that never ripples.
      - medium
@@ -326,7 +333,11 @@ The three things that review did not check, and where they stand:
        drawn layout by connectivity. ``tests/test_lef.py`` compares A and CO of
        qugdi_fa_cmos28_1 with a hand calculation from the plan's sizes and the rule table.
    * - How LVS of a routed block treats the decap cells that ORFS leaves out of its netlist.
-     - not built yet; the block issue finds it.
+     - Sign-off's routed check does not read ORFS's ``6_final.v``, which lacks them. It writes
+       the block as DEF from ``6_final.odb``, whose components hold the decap and filler cells,
+       and takes each kit cell's netlist, so the decaps' devices stand on both sides. On the
+       sampler of issue 20 the DEF held 122 decap and 56 filler cells and ``6_final.v`` none,
+       and LVS passed with 1652 devices matched. The fillers hold no device.
 
 Fifth review
 ------------

@@ -8,6 +8,7 @@ from tests.conftest import ROOT
 PACKAGE = ROOT / "qugdi"
 LAYOUT = {"rules", "layers", "netlist", "plan", "template", "devices", "placer", "router", "cell", "lef"}
 CHARACTERISATION = {"spice", "function", "liberty", "characterise", "verilog", "datasheet", "toggle"}
+BLOCKS = {"blocks"}
 
 
 def imports(folder):
@@ -54,7 +55,13 @@ def loop(graph):
 
 
 def test_every_module_is_placed():
-    assert set(imports(PACKAGE)) == LAYOUT | CHARACTERISATION
+    assert set(imports(PACKAGE)) == LAYOUT | CHARACTERISATION | BLOCKS
+
+
+def test_no_cell_or_view_imports_the_blocks():
+    graph = imports(PACKAGE)
+    assert {module: graph[module] & BLOCKS for module in LAYOUT | CHARACTERISATION} == \
+        {module: set() for module in LAYOUT | CHARACTERISATION}
 
 
 def test_no_import_loop():

@@ -18,12 +18,14 @@ Everything the architecture lists and that is not built yet is a row of `signoff
 
 On a fresh machine, two commands set up, build and check everything:
 
-    make          # the Python environment, the cells, their LEF, the extracted netlists, Liberty, Verilog and datasheets
+    make          # the Python environment, the cells, their LEF, the extracted netlists, Liberty, Verilog, datasheets and the sampler
     make check    # the same build, the tests (pytest), then the sign-off run
 
-The machine must have the kit under `PDK_ROOT` (the folder that holds `ihp-sg13g2`), `ngspice` and
-`signoff` on PATH, GNU make, patch and a Python 3.11 or newer with its `venv` module. `make` stops
-with a message that names whichever of the first three is missing. On first use it makes a virtual
+The machine must have the kit under `PDK_ROOT` (the folder that holds `ihp-sg13g2`), `ngspice`,
+`signoff` and `openroad` on PATH, OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog
+(`iverilog`) for the tests, GNU make, patch and a Python 3.11 or newer with its `venv` module.
+`make` stops with a message that names whichever of the kit, ngspice, signoff, ORFS and openroad is
+missing. On first use it makes a virtual
 environment in `build/venv` and installs into it the pinned packages of `requirements.txt`.
 
 | package | from | used by |
@@ -35,8 +37,8 @@ environment in `build/venv` and installs into it the pinned packages of `require
 | make, patch, python3-venv | Debian, by `.ci/run` | the build, and sign-off's planted faults |
 
 `make` writes only under `build/`: `build/gds/NAME.gds`, `build/lef/`, `build/extracted/NAME.spice`
-(from `signoff extract`), `build/lib/qugdi_CORNER.lib`, `build/verilog/qugdi.v` and
-`build/datasheets/`. The LEF (`lef/qugdi.lef`, `lef/qugdi_site.lef`), the Liberty
+(from `signoff extract`), `build/lib/qugdi_CORNER.lib`, `build/verilog/qugdi.v`,
+`build/datasheets/` and the routed sampler in `build/blocks/` (section Blocks). The LEF (`lef/qugdi.lef`, `lef/qugdi_site.lef`), the Liberty
 (`lib/qugdi_CORNER.lib`) and the Verilog model (`verilog/qugdi.v`) are generated views that are
 also committed. `make views` copies them from `build/` to their committed places, and
 `make datasheets` copies the datasheets to `doc/datasheets/`. `make check` compares the committed
@@ -287,6 +289,105 @@ Each state at one supply takes 11 runs. `.ci/run` prints the runs and minutes of
 after the stage minutes. In a clean-clone run of `.ci/run` held to 2 cores with `taskset`, the bench
 took 7.6 minutes at 1.2 V and 7.9 at 0.8 V, side by side, within 9.7 minutes of sign-off and 17.3
 in all.
+
+## Blocks
+
+The library is placed and routed in blocks as a user of it would, by OpenROAD-flow-scripts (ORFS)
+with its ihp-sg13g2 platform. `python3 -m qugdi.blocks` writes each block's gate-level netlist,
+which ORFS takes as `SYNTH_NETLIST_FILES`, so that synthesis does not restructure it. Each block has
+a `config.mk` and an SDC in `blocks/NAME/`.
+
+| block | netlist | built by |
+|---|---|---|
+| sampler | every row cell of `signoff/qugdi.toml` ten times between sg13g2_dfrbpq_1 flops on one clock | `make`, and so `make check` and CI |
+| rca16_cmos28 | 16 qugdi_fa_cmos28_1 with CO of bit i on CI of bit i + 1 | `make blocks` and `make study` |
+| rca16_kit | for each bit sg13g2_xor2_1 twice and sg13g2_mux2_1, the carry on A1 selected by a ^ b | `make blocks` and `make study` |
+
+The sampler's input flops form one shift chain from the port `d`, each output flop drives a port of
+its own, and the copies of an adder ripple CO into the next CI, so that no cell is dead logic to the
+flow. It keeps the platform's port buffers and is the `[routed]` entry of `signoff/qugdi.toml` and
+of `signoff/qugdi_study.toml`. The two 16-bit ripple-carry adders (RCA16) have the ports a[15:0],
+b[15:0], ci, s[15:0] and co and no register. They keep their ports unbuffered
+(`DONT_BUFFER_PORTS = 1`), so that ci and co are the first CI and the last CO, and their SDC times
+the ports against a virtual clock of 5 ns with input and output delays of a fifth of it.
+
+Each block runs ORFS with `WORK_HOME` at `build/blocks/work/NAME`, as many cores as `nproc` gives
+and `OR_SEED = 1`, and nothing is written under `FLOW_HOME`. The build copies `6_final.odb`,
+`6_final.gds`, `6_final.spef`, `6_final.sdc`, `6_final.v` and the metrics files `6_report.json` and
+`5_2_route.json` to `build/blocks/NAME/`. ORFS links a netlist whose cells have no Liberty, routes
+it and exits 0 with one warning, so the build stops after the floorplan and checks the logs of the
+synthesis and floorplan steps with `python3 -m qugdi.blocks guard`. It fails when a line says "no
+liberty cell", or when either log lacks the `read_liberty` of `build/lib/qugdi_typ_1p20V_25C.lib`.
+This ORFS writes the warning as "LEF master NAME has no liberty cell" (ORD-2011) in the synthesis
+step's log, where it links the netlist. Other versions write "has signal pins but no liberty cell"
+in the floorplan log, and the guard matches both.
+
+The platform's power grid has Metal1 followpins and TopMetal1 and TopMetal2 straps with via stacks
+down to them, and the cells keep Metal2 off all three rails. Its straps need a core of about 54 um a
+side, and `pdn.tcl` stops with PDN-0185 below that. The sampler reaches it at `CORE_UTILIZATION 50`
+because it holds ten copies of each cell. A 16-bit adder holds 640 to 760 um2 of cells, whose core
+at 50 % is 36 to 39 um a side. The RCA16 blocks therefore share one fixed core of 61 by 61 um
+(`CORE_AREA = 17.5 17.5 78.5 78.5`), which ORFS snaps to 3429 um2, and their utilisation is what
+their cells give. The platform's fillers close every gap beside our cells, and the kit has no tap
+cell.
+
+### The routed check
+
+`make check` signs the sampler off with sign-off's routed check, which compares the cells of the
+block with the cells as now drawn and runs the kit's DRC and LVS on the block. ORFS leaves the decap
+and filler cells out of `6_final.v`. Sign-off's routed LVS does not read that netlist. It writes the
+block as DEF from `6_final.odb`, whose components include them, and takes each kit cell's netlist,
+so the decap devices, a gate-tied NMOS and PMOS between the rails, stand in both netlists. The
+fillers hold no device.
+
+### Figures
+
+`make blocks` builds the sampler and both RCA16 blocks and prints their figures, which it also
+writes to `build/blocks/figures.json`. Core area and utilisation come from ORFS's final report, the
+DRC count and wirelength from its detailed router. The delays come from OpenSTA
+(`blocks/delays.tcl`) on `6_final.odb` with the block's SPEF and the typical Liberty of the kit
+under `PDK_ROOT` and of this library. Each is the worst path between the two ports for one edge at
+the first, with the ports' own delays taken off, and the figure of a pair is the slower edge.
+
+| figure | rca16_cmos28 | rca16_kit |
+|---|---|---|
+| core area | 3429 um2 | 3429 um2 |
+| utilisation | 18.6 % | 22.0 % |
+| router DRC count | 0 | 0 |
+| wirelength | 2319 um | 1744 um |
+| ci to co, rising / falling | 2.214 / 2.289 ns | 1.922 / 2.244 ns |
+| a[0] to s[15], rising / falling | 2.503 / 2.660 ns | 2.455 / 2.442 ns |
+| ORFS minutes on 8 cores | 2.0 | 2.1 |
+
+These are from the run of `make blocks` made for issue 20 on 20 December 2026, on 8 cores, in which
+the sampler took 2.3 minutes. Two runs, on 4 and on 8 cores, gave the same figures. The 28T adder's carry is 2 % slower through the block than the kit adder's in STA,
+and its sum path 8 % slower, though its cell chain toggles over twice as fast (section Toggle bench).
+The ripple delay of a chain and its toggle rate are different figures (section Toggle bench).
+The platform's own copy of the kit's typical Liberty, which ORFS reads, is an older revision than
+the kit's and gives 2.184 ns for the kit adder's ci to co.
+
+`tests/test_blocks.py` holds the STA against two hand calculations on the sampler that `make`
+builds. Liberty's CI to CO tables summed over eight bits with the slew carried on, at CI's
+capacitance plus each net's capacitance from the SPEF, agree with OpenSTA within 8 %. A to CO of one
+adder, whose edges differ by a quarter, agrees within 5 % for each edge, so that swapped edges fail.
+
+### Using the library in an ORFS design
+
+A design for the ihp-sg13g2 platform takes the library with five variables in its `config.mk`. The
+site LEF comes first, because the cells' LEF names its site. The GDS is not committed, so `make`
+must have written it.
+
+    export ADDITIONAL_LEFS = $(QUGDI)/lef/qugdi_site.lef $(QUGDI)/lef/qugdi.lef
+    export ADDITIONAL_GDS = $(QUGDI)/build/gds/qugdi_fa_cmos28_1.gds
+    export ADDITIONAL_SITES = qugdi_dh
+    export ADDITIONAL_TYP_LIBS = $(QUGDI)/lib/qugdi_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(QUGDI)/lib/qugdi_slow_1p08V_125C.lib
+
+The platform never reads `ADDITIONAL_LIBS`. The cells are instantiated by name in a gate-level
+netlist given as `SYNTH_NETLIST_FILES`, since no synthesis script maps onto them yet. Keep
+`CORE_UTILIZATION` at 70 or below: above that, global placement underestimates the density of
+double-height cells and detailed placement fails with DPL-0036. A block smaller than about 1,500
+um2 of cells needs a fixed `CORE_AREA` for the platform's straps, as above.
 
 ## Sign-off
 
