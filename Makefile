@@ -115,8 +115,12 @@ RCA16_BLOCKS := $(RCA16:%=build/blocks/rca16_%/6_final.odb)
 build/blocks/netlists/rca16_kit.v: qugdi/blocks.py | $(READY)
 	$(RUN) -m qugdi.blocks rca kit --name rca16_kit --out $@
 
-build/blocks/netlists/rca16_%.v: qugdi/blocks.py qugdi/netlist.py cells/qugdi_fa_%_1/qugdi_fa_%_1.cdl | $(READY)
-	$(RUN) -m qugdi.blocks rca qugdi_fa_$*_1 --name rca16_$* --out $@
+# one rule a topology, since a pattern rule fills only the first % of a prerequisite
+define RCA16_NETLIST
+build/blocks/netlists/rca16_$(1).v: qugdi/blocks.py qugdi/netlist.py cells/qugdi_fa_$(1)_1/qugdi_fa_$(1)_1.cdl | $(READY)
+	$(RUN) -m qugdi.blocks rca qugdi_fa_$(1)_1 --name rca16_$(1) --out $$@
+endef
+$(foreach topology,$(filter-out kit,$(RCA16)),$(eval $(call RCA16_NETLIST,$(topology))))
 
 build/blocks/rca16_%/6_final.odb: build/blocks/netlists/rca16_%.v blocks/rca16/config.mk blocks/rca16/constraint.sdc $(BLOCK_INPUTS)
 	@$(call TIMED,$(call FLOW,rca16_$*,rca16,TOPOLOGY=$*),block rca16_$*)

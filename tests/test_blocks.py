@@ -426,3 +426,29 @@ def test_sta_delay_of_one_sampler_arc_against_a_hand_figure():
         load_co = float(cell.one("pin", "CI").attributes[f"{edge}_capacitance"]) + wires[f"{CELL}_1_CO"]
         delay = interpolate(arc(cell, "CO", "A").one(f"cell_{edge}"), library, slew, load_co)
         assert delay == pytest.approx(sta[(start, end, edge)], rel=0.05), (edge, delay, sta[(start, end, edge)])
+
+
+def test_the_figures_command_prints_and_writes_each_block(tmp_path, monkeypatch, capsys):
+    for name, delay in (("rca16_cmos28", 2.289), ("rca16_kit", 2.244)):
+        write_metrics(tmp_path / name)
+    delays = {"rca16_cmos28": 2.289, "rca16_kit": 2.244}
+    monkeypatch.setattr(blocks, "sta_delays", lambda folder, *_: {
+        (start, end, edge): delays[Path(folder).name] - (0.1 if edge == "rise" else 0) for start, end in blocks.RCA_PAIRS
+        for edge in ("rise", "fall")})
+    out = tmp_path / "figures.json"
+
+    assert blocks.main(["figures", str(tmp_path / "rca16_cmos28"), str(tmp_path / "rca16_kit"), "--liberty", "x.lib",
+                        "--out", str(out)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "| figure | rca16_cmos28 | rca16_kit |"
+    assert "| ci to co ns | 2.289 | 2.244 |" in printed
+    assert "| utilisation_pct | 18.6 | 18.6 |" in printed
+    assert "| core_um2 | 3429 | 3429 |" in printed
+    written = json.loads(out.read_text())
+    assert written["rca16_kit"]["ci to co ns"] == 2.244 and written["rca16_cmos28"]["ci to co rise ns"] == pytest.approx(2.189)
+
+
+def test_the_figures_command_fails_on_a_block_not_built(tmp_path, capsys):
+    write_metrics(tmp_path / "rca16_cmos28")
+    assert blocks.main(["figures", str(tmp_path / "rca16_cmos28"), "--liberty", "x.lib"]) == 1
+    assert "6_final.odb: missing; the block is not built" in capsys.readouterr().err

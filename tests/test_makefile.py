@@ -78,3 +78,5 @@ def test_make_blocks_routes_both_adder_blocks():
     for block in ("rca16_cmos28", "rca16_kit"):
         assert "WORK_HOME=" + str(ROOT / "build" / "blocks" / "work" / block) in commands
     assert "qugdi.blocks figures build/blocks/rca16_cmos28 build/blocks/rca16_kit" in commands
+    assert "qugdi.blocks rca qugdi_fa_cmos28_1 --name rca16_cmos28 --out build/blocks/netlists/rca16_cmos28.v" in commands
+    assert "qugdi.blocks rca kit --name rca16_kit --out build/blocks/netlists/rca16_kit.v" in commands
