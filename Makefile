@@ -99,7 +99,7 @@ FLOW = rm -rf build/blocks/work/$(1) build/blocks/$(1) && mkdir -p build/blocks/
 	$(call ORFS,$(1),$(2),$(3)) && \
 	cp $(BLOCK_RESULTS:%=build/blocks/work/$(1)/results/ihp-sg13g2/$(1)/base/%) \
 		$(BLOCK_METRICS:%=build/blocks/work/$(1)/logs/ihp-sg13g2/$(1)/base/%) build/blocks/$(1)/
-BLOCK_INPUTS := $(GDS) build/lef/qugdi.lef $(BLOCK_LIBERTY) qugdi/blocks.py | $(READY)
+BLOCK_INPUTS := $(GDS) build/lef/qugdi.lef $(BLOCK_LIBERTY) blocks/library.mk qugdi/blocks.py | $(READY)
 
 sampler: build/blocks/sampler/6_final.odb
 

@@ -156,6 +156,7 @@ def sampler(cells, name="sampler", copies=COPIES, cell_dir="cells"):
                     continue
                 net = f"{instance}_{pin}"
                 wires.append(net)
+                pins[pin] = net
                 body.append(_instance(FLOP, f"in_{flops}", {"CLK": "clk", "D": previous, "RESET_B": "rst_n", "Q": net}))
                 previous, flops = net, flops + 1
             for pin in pins_out:
@@ -168,7 +169,7 @@ def sampler(cells, name="sampler", copies=COPIES, cell_dir="cells"):
                 outputs.append(port)
                 body.append(_instance(FLOP, f"out_{instance}_{pin}", {"CLK": "clk", "D": net, "RESET_B": "rst_n",
                                                                        "Q": port}))
-            body.append(_instance(cell, instance, {pin: pins.get(pin, f"{instance}_{pin}") for pin in inputs + pins_out}))
+            body.append(_instance(cell, instance, {pin: pins[pin] for pin in inputs + pins_out}))
 
     lines = [f"module {name} (clk, rst_n, d, {', '.join(outputs)});", "  input clk;", "  input rst_n;", "  input d;"]
     lines += [f"  output {port};" for port in outputs]

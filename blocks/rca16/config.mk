@@ -1,8 +1,6 @@
-# ORFS design configuration of a 16-bit ripple-carry adder; make blocks gives TOPOLOGY
-# (cmos28, kit) and the folder of the generated netlist
+# ORFS design configuration of a 16-bit ripple-carry adder; make blocks gives TOPOLOGY (cmos28, kit)
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-QUGDI_ROOT := $(abspath $(BLOCK_DIR)/../..)
-QUGDI_BUILD ?= $(QUGDI_ROOT)/build
+include $(BLOCK_DIR)/../library.mk
 
 export PLATFORM = ihp-sg13g2
 export DESIGN_NAME = rca16_$(TOPOLOGY)
@@ -10,13 +8,6 @@ export DESIGN_NICKNAME = $(DESIGN_NAME)
 
 export SYNTH_NETLIST_FILES = $(QUGDI_BUILD)/blocks/netlists/$(DESIGN_NAME).v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
-
-# the library: site LEF first, then the cells
-export ADDITIONAL_LEFS = $(QUGDI_BUILD)/lef/qugdi_site.lef $(QUGDI_BUILD)/lef/qugdi.lef
-export ADDITIONAL_GDS = $(wildcard $(QUGDI_BUILD)/gds/qugdi_*.gds)
-export ADDITIONAL_SITES = qugdi_dh
-export ADDITIONAL_TYP_LIBS = $(QUGDI_BUILD)/lib/qugdi_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(QUGDI_BUILD)/lib/qugdi_slow_1p08V_125C.lib
 
 # the block's ci and co are the first CI and the last CO, for the toggle bench
 export DONT_BUFFER_PORTS = 1
