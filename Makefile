@@ -125,6 +125,22 @@ $(foreach topology,$(filter-out kit,$(RCA16)),$(eval $(call RCA16_NETLIST,$(topo
 build/blocks/rca16_%/6_final.odb: build/blocks/netlists/rca16_%.v blocks/rca16/config.mk blocks/rca16/constraint.sdc $(BLOCK_INPUTS)
 	@$(call TIMED,$(call FLOW,rca16_$*,rca16,TOPOLOGY=$*),block rca16_$*)
 
+# each RCA16 as the study signs it off: the netlist of every instance, fillers and decaps too, from
+# its database, and the schematic written from that netlist with the kit's CDL and ours
+KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+CELL_CDLS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+
+define RCA16_SCHEMATIC
+build/blocks/rca16_$(1)/instances.v: build/blocks/rca16_$(1)/6_final.odb blocks/netlist.tcl | machine
+	QUGDI_ODB=$$< QUGDI_NETLIST=$$@ openroad -no_init -exit blocks/netlist.tcl > build/blocks/rca16_$(1)/instances.txt 2>&1 || \
+		{ cat build/blocks/rca16_$(1)/instances.txt; rm -f $$@; false; }
+
+build/blocks/rca16_$(1)/rca16_$(1).cdl: build/blocks/rca16_$(1)/instances.v qugdi/schematic.py $(CELL_CDLS) | $(READY)
+	$(RUN) -m qugdi.schematic $$< --cdl $(KIT_CDL) $(CELL_CDLS:%=--cdl %) --out $$@
+endef
+$(foreach topology,$(RCA16),$(eval $(call RCA16_SCHEMATIC,$(topology))))
+RCA16_SCHEMATICS := $(foreach topology,$(RCA16),build/blocks/rca16_$(topology)/rca16_$(topology).cdl)
+
 # the adders' figures at the typical corner, STA with the kit's own Liberty under PDK_ROOT and ours
 blocks: sampler $(RCA16_BLOCKS)
 	$(RUN) -m qugdi.blocks figures $(RCA16:%=build/blocks/rca16_%) --out build/blocks/figures.json \
@@ -156,10 +172,13 @@ toggle: $(EXTRACTED) $(KIT_EXTRACTED) | $(READY)
 lowvdd: $(EXTRACTED) $(KIT_EXTRACTED) | $(READY)
 	@$(call TIMED,$(RUN) -m qugdi.toggle table $(FASTEST) --vdd 1.2 --vdd 0.8 --vdd 0.6,lowvdd)
 
-# the study configuration run whole, then the kit chain's figures kept by corner
-study: cells verilog lib blocks | $(READY)
+# the study configuration run whole, the kit chain's figures kept by corner, and the cell chains
+# beside the block chains
+study: cells verilog lib blocks $(RCA16_SCHEMATICS) | $(READY)
 	@$(call TIMED,$(SIGNOFF) run signoff/qugdi_study.toml,study)
 	$(RUN) -m qugdi.toggle record build/signoff/qugdi_study --out benches/kit_chain.toml
+	$(RUN) -m qugdi.toggle chains build/signoff/qugdi_study --chain qugdi_fa_cmos28_1 cmos28_toggle rca16_cmos28_toggle \
+		--chain kit kit_toggle rca16_kit_toggle
 
 # one ngspice run on one thread in its own folder, with the kit's .spiceinit
 SPICE_RUN = cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/ && \

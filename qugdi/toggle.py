@@ -64,6 +64,9 @@ SETTLED = 0.02
 UNITS = {"ripple_rise_ps": "ps", "ripple_fall_ps": "ps", "toggle_mhz": "MHz", "clipped": "", "rippled": "",
          "skew_pct": "%", "energy_fj": "fJ", "leakage_nw": "nW"}
 
+# figures of the table of cell and block chains
+CHAIN_FIGURES = ("toggle_mhz", "ripple_rise_ps", "ripple_fall_ps", "energy_fj", "leakage_nw")
+
 # flags, which have no ratio to the kit's
 FLAGS = ("clipped", "rippled")
 
@@ -235,9 +238,9 @@ def figures(ripple, found):
 
 
 def read_ports(text):
-    """Ports of each subcircuit of a netlist, by name in lower case."""
+    """Ports of each subcircuit of a netlist, by name in lower case; '+' lines continue a line."""
     ports = {}
-    for line in text.splitlines():
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
@@ -275,7 +278,33 @@ def chain_lines(chain, ports):
     return lines
 
 
-def deck(chain, state, vdd, header, netlists):
+def block_lines(block, ports):
+    """One routed 16-bit adder whose ports are named ci, co, a[i], b[i], s[i], VDD and VSS, found by name."""
+    if block.lower() not in ports:
+        raise ToggleError(f"the netlist has no .subckt {block}")
+    nets = {}
+    for port in ports[block.lower()]:
+        name = port.lower()
+        bit = re.fullmatch(r"([abs])\[(\d+)\]", name)
+        if name in ("ci", "co", "vdd", "vss"):
+            nets[name] = {"ci": "c0", "co": f"c{BITS}", "vdd": "vchain", "vss": "vss"}[name]
+        elif bit and int(bit.group(2)) < BITS:
+            nets[name] = f"s{bit.group(2)}" if bit.group(1) == "s" else bit.group(1)
+        else:
+            raise ToggleError(f"block {block} has a port {port}, which a {BITS}-bit chain does not know")
+    wanted = ["ci", "co", "vdd", "vss", *[f"{bus}[{bit}]" for bus in "abs" for bit in range(BITS)]]
+    missing = [name for name in wanted if name not in nets]
+    if missing:
+        raise ToggleError(f"block {block} has no port {', '.join(missing[:6])}; its chain is driven at ci, "
+                          f"loaded at co and held at a[i] and b[i] of {BITS} bits")
+    if len(nets) != len(ports[block.lower()]):
+        raise ToggleError(f"block {block} has a port twice")
+    lines = [f"xblock {' '.join(nets[port.lower()] for port in ports[block.lower()])} {block}"]
+    lines.append(instance("xload", "sg13g2_inv_1", ports, {"A": f"c{BITS}", "Y": "load", "VDD": "vload", "VSS": "vss"}))
+    return lines
+
+
+def deck(chain, state, vdd, header, netlists, block=False):
     texts = []
     for path in netlists:
         try:
@@ -284,7 +313,7 @@ def deck(chain, state, vdd, header, netlists):
             raise ToggleError(f"cannot read the netlist {path} ({error.strerror})") from None
     ports = read_ports("\n".join(texts))
     a, b = STATES[state]
-    lines = [f"toggle chain {chain}, A={a} B={b}, {BITS} bits",
+    lines = [f"toggle {'block' if block else 'chain'} {chain}, A={a} B={b}, {BITS} bits",
              f".include {Path(header).resolve()}",
              *[f".include {Path(path).resolve()}" for path in netlists],
              f".option {OPTIONS}",
@@ -294,7 +323,7 @@ def deck(chain, state, vdd, header, netlists):
              f"va a 0 {a * vdd:g}",
              f"vb b 0 {b * vdd:g}",
              f"vci c0 0 pulse(0 {vdd:g} {START_NS}n {EDGE_NS}n {EDGE_NS}n 1n 2n)",
-             *chain_lines(chain, ports),
+             *(block_lines(chain, ports) if block else chain_lines(chain, ports)),
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -406,11 +435,11 @@ def bounds(latency_ns):
     return 1e3 / (2 * latency_ns), 1e3 * BITS / (2 * latency_ns)
 
 
-def measure(chain, state, vdd, header, netlists, folder):
+def measure(chain, state, vdd, header, netlists, folder, block=False):
     started = time.monotonic()
     spice = Spice(folder)
     try:
-        spice.load(deck(chain, state, vdd, header, netlists), "chain.sp")
+        spice.load(deck(chain, state, vdd, header, netlists, block), "chain.sp")
         found_ripple = ripple(spice, vdd, HALF_NS * (1.2 / vdd) ** 3)
         if found_ripple.rippled:
             latency = found_ripple.latency_ns
@@ -455,13 +484,13 @@ def chain_cells(chain):
 
 
 def measure_all(jobs, folder, count):
-    """Every (chain, vdd, state, header, netlists) job, one ngspice process a worker, each in a
-    folder of its own under folder. It deletes nothing, so the caller gives a folder that is new or
-    that work_folder emptied."""
+    """Every (chain, vdd, state, header, netlists, block) job, one ngspice process a worker, each in
+    a folder of its own under folder. It deletes nothing, so the caller gives a folder that is new
+    or that work_folder emptied."""
 
     def one(job):
-        chain, vdd, state, header, netlists = job
-        return measure(chain, state, vdd, header, netlists, Path(folder) / f"{chain}_{vdd:g}V_{state}")
+        chain, vdd, state, header, netlists, block = job
+        return measure(chain, state, vdd, header, netlists, Path(folder) / f"{chain}_{vdd:g}V_{state}", block)
 
     with ThreadPoolExecutor(max_workers=max(1, min(count, len(jobs)))) as pool:
         return list(pool.map(one, jobs))
@@ -542,12 +571,65 @@ def table(groups):
     return "\n".join(lines)
 
 
+def chain_table(chains, kit):
+    """Rows of each chain's cell and block chain at each corner and state, each figure with the ratio
+    of block to cell chain (b/c) and of the chain to the kit's of the same kind (/kit).
+    chains is {name: {"cell": {corner: figures}, "block": {corner: figures}}}."""
+    if kit not in chains:
+        raise InputError(f"no chain {kit} to divide by")
+    corners = list(dict.fromkeys(corner for kinds in chains.values() for found in kinds.values() for corner in found))
+    for name, kinds in chains.items():
+        for kind, found in kinds.items():
+            missing = [corner for corner in corners if corner not in found]
+            if missing:
+                raise InputError(f"the {kind} chain of {name} has no figures at {', '.join(missing)}")
+    heading = ["chain", "kind", "corner", "state"] + [f"{name.rsplit('_', 1)[0]} ({UNITS[name]})" for name in CHAIN_FIGURES]
+    rows = []
+    for name, kinds in chains.items():
+        for kind in ("cell", "block"):
+            for corner in corners:
+                for state in [*STATES, "lower"]:
+                    suffix = "" if state == "lower" else f"_{state}"
+                    row = [name, kind, corner, state]
+                    for figure in CHAIN_FIGURES:
+                        value = kinds[kind][corner].get(figure + suffix)
+                        if value is None:
+                            row.append("-")
+                            continue
+                        said = []
+                        cell = kinds["cell"][corner].get(figure + suffix)
+                        if kind == "block" and cell:
+                            said.append(f"b/c {value / cell:.2f}")
+                        other = chains[kit][kind][corner].get(figure + suffix)
+                        if name != kit and other:
+                            said.append(f"/kit {value / other:.2f}")
+                        row.append(f"{value:.4g}" + (f" ({', '.join(said)})" if said else ""))
+                    rows.append(row)
+    widths = [max(len(row[column]) for row in [heading, *rows]) for column in range(len(heading))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in [heading, *rows])
+
+
+def run_chains(args):
+    folder = Path(args.run)
+    report = read_report(folder)
+    chains = {}
+    for name, cell_bench, block_bench in args.chain:
+        if name in chains:
+            raise InputError(f"the chain {name} is given twice")
+        chains[name] = {kind: read_values(folder / "spec" / "values.csv", spec_rows(args.config, bench))
+                        for kind, bench in (("cell", cell_bench), ("block", block_bench))}
+    print(f"Cell and block chains from {run_words(folder, report)}, {folder / 'spec' / 'values.csv'}")
+    print(chain_table(chains, args.kit))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qugdi.toggle")
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="one chain at one supply, figures as name = value")
-    bench.add_argument("chain", help="a full adder cell, or kit for the kit-gate chain")
+    bench.add_argument("chain", help="a full adder cell, kit for the kit-gate chain, or a block with --block")
+    bench.add_argument("--block", action="store_true", help="the chain is one routed block with ports ci, co, a, b and s")
     bench.add_argument("--vdd", type=float, required=True)
     bench.add_argument("--header", required=True, help="models, temperature and parameters, as $SIGNOFF_HEADER")
     bench.add_argument("--netlist", action="append", required=True, help="the chain's cells, as $SIGNOFF_NETLIST")
@@ -570,12 +652,21 @@ def main(argv=None):
     record.add_argument("--bench", default="kit_toggle")
     record.add_argument("--out", required=True)
 
+    compared = commands.add_parser("chains", help="cell and block chains of a study run, with ratios")
+    compared.add_argument("run", help="the run's folder, build/signoff/qugdi_study")
+    compared.add_argument("--config", default="signoff/qugdi_study.toml")
+    compared.add_argument("--chain", nargs=3, action="append", required=True,
+                          metavar=("NAME", "CELL_BENCH", "BLOCK_BENCH"), help="a chain and its two benches")
+    compared.add_argument("--kit", default="kit", help="the chain that the others are divided by")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
             return run_bench(args)
         if args.command == "table":
             return run_table(args)
+        if args.command == "chains":
+            return run_chains(args)
         return run_record(args)
     except (InputError, ToggleError, SpiceError) as error:
         print(f"qugdi.toggle: {error}", file=sys.stderr)
@@ -586,7 +677,7 @@ def run_bench(args):
     if args.kit and not args.corner:
         raise InputError("--kit needs --corner")
     kit = read_kit(args.kit, args.corner) if args.kit else None
-    jobs = [(args.chain, args.vdd, state, args.header, args.netlist) for state in STATES]
+    jobs = [(args.chain, args.vdd, state, args.header, args.netlist, args.block) for state in STATES]
     with work_folder(args.work, TOOL) as folder:
         started = time.monotonic()
         results = measure_all(jobs, folder, len(jobs))
@@ -608,7 +699,7 @@ def run_table(args):
         for chain in chains:
             netlists = [Path(args.extracted) / f"{cell}.spice" for cell in chain_cells(chain)]
             for vdd in args.vdd:
-                jobs += [(chain, vdd, state, header, netlists) for state in STATES]
+                jobs += [(chain, vdd, state, header, netlists, False) for state in STATES]
         started = time.monotonic()
         results = measure_all(jobs, folder / "runs", args.workers)
         groups = {}
@@ -622,17 +713,28 @@ def run_table(args):
     return 0
 
 
-def run_record(args):
-    folder = Path(args.run)
-    _, config = read_toml(args.config, "study configuration")
+def spec_rows(config, bench, above=()):
+    """{row name: figure} of the [[spec]] rows of one bench in a configuration and the files that it
+    includes, which are named from the project's root as sign-off names them."""
+    config = Path(config)
+    if config.resolve() in above:
+        raise InputError(f"{config} includes itself")
+    _, table = read_toml(config, "sign-off configuration")
+    included = table.get("include", [])
     rows = {}
-    for row in config.get("spec", []):
+    for path in [included] if isinstance(included, str) else included:
+        rows |= spec_rows(path, bench, (*above, config.resolve()))
+    for row in table.get("spec", []):
         bench_name, _, figure = str(row.get("figure", "")).partition(".")
-        if bench_name == args.bench:
+        if bench_name == bench:
             rows[row.get("name")] = figure
-    if not rows:
-        raise InputError(f"{args.config}: no [[spec]] row has a figure of bench {args.bench}")
-    report_path = folder / "report.json"
+    if not rows and not above:
+        raise InputError(f"{config}: no [[spec]] row has a figure of bench {bench}")
+    return rows
+
+
+def read_report(folder):
+    report_path = Path(folder) / "report.json"
     try:
         report = json.loads(report_path.read_text())
     except OSError as error:
@@ -641,6 +743,19 @@ def run_record(args):
         raise InputError(f"{report_path}: not JSON ({error})") from None
     if not isinstance(report, dict) or not {"version", "name", "verdict"} <= set(report):
         raise InputError(f"{report_path}: no version, name and verdict of a signoff run")
+    return report
+
+
+def run_words(folder, report):
+    ended = time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime((Path(folder) / "report.json").stat().st_mtime))
+    return f"the run of signoff {report['version']} on configuration {report['name']} (verdict {report['verdict']}), ended {ended}"
+
+
+def run_record(args):
+    folder = Path(args.run)
+    rows = spec_rows(args.config, args.bench)
+    report_path = folder / "report.json"
+    report = read_report(folder)
     found = read_values(folder / "spec" / "values.csv", rows)
     lines = [f"# Figures of the kit-gate toggle chain, by corner, written by `make study` with",
              f"# python3 -m qugdi.toggle record from the run of signoff {report['version']} on configuration",

@@ -80,3 +80,14 @@ def test_make_blocks_routes_both_adder_blocks():
     assert "qugdi.blocks figures build/blocks/rca16_cmos28 build/blocks/rca16_kit" in commands
     assert "qugdi.blocks rca qugdi_fa_cmos28_1 --name rca16_cmos28 --out build/blocks/netlists/rca16_cmos28.v" in commands
     assert "qugdi.blocks rca kit --name rca16_kit --out build/blocks/netlists/rca16_kit.v" in commands
+
+
+def test_make_study_writes_each_adder_schematic_from_every_instance_and_prints_the_chains():
+    commands = planned("study")
+    for block in ("rca16_cmos28", "rca16_kit"):
+        assert f"QUGDI_ODB=build/blocks/{block}/6_final.odb QUGDI_NETLIST=build/blocks/{block}/instances.v" in commands
+        assert f"qugdi.schematic build/blocks/{block}/instances.v" in commands
+        assert f"--out build/blocks/{block}/{block}.cdl" in commands
+    assert commands.index("signoff run signoff/qugdi_study.toml") > commands.index("qugdi.schematic")
+    assert "--chain qugdi_fa_cmos28_1 cmos28_toggle rca16_cmos28_toggle" in commands
+    assert "--chain kit kit_toggle rca16_kit_toggle" in commands

@@ -8,7 +8,7 @@ from tests.conftest import ROOT
 PACKAGE = ROOT / "qugdi"
 LAYOUT = {"rules", "layers", "netlist", "plan", "template", "devices", "placer", "router", "cell", "lef"}
 CHARACTERISATION = {"spice", "function", "liberty", "characterise", "verilog", "datasheet", "toggle"}
-BLOCKS = {"blocks"}
+BLOCKS = {"blocks", "schematic"}
 
 
 def imports(folder):

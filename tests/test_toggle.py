@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import threading
 import time
 
@@ -736,7 +737,7 @@ def test_measure_all_runs_no_more_chains_at_once_than_its_workers(tmp_path, monk
     changed = threading.Condition()
     running, peak = [0], [0]
 
-    def measure(chain, state, vdd, header, netlists, folder):
+    def measure(chain, state, vdd, header, netlists, folder, block):
         with changed:
             running[0] += 1
             peak[0] = max(peak[0], running[0])
@@ -748,6 +749,164 @@ def test_measure_all_runs_no_more_chains_at_once_than_its_workers(tmp_path, monk
         return folder.name
 
     monkeypatch.setattr(toggle, "measure", measure)
-    work = [(f"chain{index}", 1.2, "a1b0", "header.spice", []) for index in range(jobs)]
+    work = [(f"chain{index}", 1.2, "a1b0", "header.spice", [], False) for index in range(jobs)]
     assert toggle.measure_all(work, tmp_path, count) == [f"chain{index}_1.2V_a1b0" for index in range(jobs)]
     assert peak[0] == most
+
+
+def block_ports(order=None):
+    names = ["ci", "co", "VDD", "VSS", *[f"{bus}[{bit}]" for bus in "abs" for bit in range(BITS)]]
+    return {"blk": list(reversed(names)) if order == "reversed" else names, "sg13g2_inv_1": ["A", "Y", "VDD", "VSS"]}
+
+
+def block_nets(ports):
+    line = toggle.block_lines("blk", ports)[0].split()
+    assert line[0] == "xblock" and line[-1] == "blk"
+    return dict(zip(ports["blk"], line[1:-1]))
+
+
+@pytest.mark.parametrize("order", [None, "reversed"])
+def test_the_block_chain_finds_its_ports_by_name(order):
+    nets = block_nets(block_ports(order))
+    assert nets["ci"] == "c0" and nets["co"] == f"c{BITS}"
+    assert nets["VDD"] == "vchain" and nets["VSS"] == "vss"
+    assert {nets[f"a[{bit}]"] for bit in range(BITS)} == {"a"}
+    assert {nets[f"b[{bit}]"] for bit in range(BITS)} == {"b"}
+    assert [nets[f"s[{bit}]"] for bit in range(BITS)] == [f"s{bit}" for bit in range(BITS)]
+    assert toggle.block_lines("blk", block_ports(order))[1] == f"xload c{BITS} load vload vss sg13g2_inv_1"
+
+
+def test_the_block_chain_reads_ports_in_upper_case():
+    ports = block_ports()
+    ports["blk"] = [port.upper() for port in ports["blk"]]
+    nets = block_nets(ports)
+    assert nets["CI"] == "c0" and nets["A[3]"] == "a" and nets["S[15]"] == "s15"
+
+
+@pytest.mark.parametrize("gone", ["ci", "co", "VSS", "a[0]", "b[15]", "s[7]"])
+def test_a_block_without_a_chain_port_fails_clearly(gone):
+    ports = block_ports()
+    ports["blk"].remove(gone)
+    with pytest.raises(ToggleError, match=rf"block blk has no port {re.escape(gone.lower())}; its chain is driven at ci"):
+        toggle.block_lines("blk", ports)
+
+
+@pytest.mark.parametrize("extra, message", [("d", "has a port d"), (f"a[{BITS}]", f"has a port a[{BITS}]"),
+                                            ("ci", "has a port twice")])
+def test_a_block_with_a_port_the_chain_does_not_know_fails(extra, message):
+    ports = block_ports()
+    ports["blk"].append(extra)
+    with pytest.raises(ToggleError, match=re.escape(message)):
+        toggle.block_lines("blk", ports)
+
+
+def test_a_netlist_without_the_block_fails():
+    with pytest.raises(ToggleError, match="no .subckt other"):
+        toggle.block_lines("other", block_ports())
+
+
+def test_a_block_without_ci_fails_the_bench(tmp_path, capsys):
+    (tmp_path / "block.spice").write_text((CASES / "toggle_switch_block.spice").read_text().replace(" ci\n", " cin\n"))
+    assert bench(tmp_path, "switch_block", CASES / "toggle_switch_adder.spice", tmp_path / "block.spice",
+                 EXTRACTED / "sg13g2_inv_1.spice", extra=["--block"]) == 1
+    assert "block switch_block has a port cin" in capsys.readouterr().err
+
+
+def test_a_block_of_sixteen_cells_toggles_as_their_chain(tmp_path, capsys):
+    netlists = (CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice")
+    assert bench(tmp_path / "chain", "switch_adder", *netlists) == 0
+    chain = printed(capsys.readouterr().out)
+    assert bench(tmp_path / "block", "switch_block", *netlists, CASES / "toggle_switch_block.spice", extra=["--block"]) == 0
+    block = printed(capsys.readouterr().out)
+    assert chain["toggle_mhz"] > 0 and set(block) == set(chain)
+    for name, value in chain.items():
+        assert block[name] == pytest.approx(value, rel=1e-6), name
+
+
+INCLUDED = """[[spec]]
+name = "cell_toggle_mhz"
+figure = "cell_toggle.toggle_mhz"
+"""
+
+
+def test_spec_rows_of_a_bench_in_an_included_file(tmp_path):
+    (tmp_path / "limits.toml").write_text(INCLUDED)
+    (tmp_path / "study.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n' + STUDY)
+    assert toggle.spec_rows(tmp_path / "study.toml", "cell_toggle") == {"cell_toggle_mhz": "toggle_mhz"}
+    assert toggle.spec_rows(tmp_path / "study.toml", "kit_toggle") == {"kit_toggle_mhz": "toggle_mhz",
+                                                                        "kit_energy_fj": "energy_fj"}
+
+
+@pytest.mark.parametrize("include, message", [("absent.toml", "cannot read"), ("study.toml", "includes itself")])
+def test_spec_rows_refuse_a_missing_or_looping_include(tmp_path, include, message):
+    (tmp_path / "study.toml").write_text(f'include = ["{tmp_path / include}"]\n' + STUDY)
+    with pytest.raises(InputError, match=message):
+        toggle.spec_rows(tmp_path / "study.toml", "kit_toggle")
+
+
+def test_record_reads_rows_of_the_included_limits_file(tmp_path):
+    arguments = study_run(tmp_path)
+    (tmp_path / "limits.toml").write_text(STUDY)
+    (tmp_path / "study.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    assert toggle.main(arguments) == 0
+    assert toggle.read_kit(tmp_path / "kit.toml", "typ_1p20V_25C") == {"toggle_mhz": 915.169, "energy_fj": 287.289}
+
+
+def chain_values(rate, energy):
+    return {"toggle_mhz": rate, "energy_fj": energy, "toggle_mhz_a1b0": rate, "toggle_mhz_a0b1": rate * 1.5}
+
+
+def chain_rows(chains, kit="kit"):
+    return {tuple(line.split()[:4]): line for line in toggle.chain_table(chains, kit).splitlines()[1:]}
+
+
+@pytest.mark.parametrize("cell, block", [(2000.0, 1600.0), (1600.0, 2000.0)])
+def test_chain_table_ratios_of_block_to_cell_and_of_ours_to_the_kit(cell, block):
+    corner = "typ_1p20V_25C"
+    chains = {"ours": {"cell": {corner: chain_values(cell, 200.0)}, "block": {corner: chain_values(block, 250.0)}},
+              "kit": {"cell": {corner: chain_values(800.0, 300.0)}, "block": {corner: chain_values(500.0, 250.0)}}}
+    rows = chain_rows(chains)
+    ours_block = rows[("ours", "block", corner, "lower")]
+    assert f"{block:.4g} (b/c {block / cell:.2f}, /kit {block / 500:.2f})" in ours_block
+    assert "250 (b/c 1.25, /kit 1.00)" in ours_block
+    assert f"{cell:.4g} (/kit {cell / 800:.2f})" in rows[("ours", "cell", corner, "lower")]
+    assert "500 (b/c 0.62)" in rows[("kit", "block", corner, "lower")]
+    assert f"{cell * 1.5:.4g} (/kit {cell / 800:.2f})" in rows[("ours", "cell", corner, "a0b1")]
+    assert rows[("kit", "cell", corner, "lower")].split()[4:] == ["800", "-", "-", "300", "-"]
+
+
+def test_chain_table_refuses_a_missing_corner_or_kit():
+    chains = {"ours": {"cell": {"a": chain_values(1.0, 1.0), "b": chain_values(1.0, 1.0)},
+                       "block": {"a": chain_values(1.0, 1.0)}},
+              "kit": {"cell": {"a": chain_values(1.0, 1.0), "b": chain_values(1.0, 1.0)},
+                      "block": {"a": chain_values(1.0, 1.0), "b": chain_values(1.0, 1.0)}}}
+    with pytest.raises(InputError, match="the block chain of ours has no figures at b"):
+        toggle.chain_table(chains, "kit")
+    chains["ours"]["block"]["b"] = chain_values(1.0, 1.0)
+    with pytest.raises(InputError, match="no chain nokit"):
+        toggle.chain_table(chains, "nokit")
+
+
+def test_chains_command_prints_the_run_and_the_table(tmp_path, capsys):
+    block_values = "".join(line.replace("kit_", "block_", 1) + "\n" for line in VALUES.splitlines()[1:])
+    arguments = study_run(tmp_path, VALUES + block_values)
+    (tmp_path / "study.toml").write_text(STUDY + STUDY.replace("kit_", "block_"))
+    command = ["chains", arguments[1], "--config", str(tmp_path / "study.toml"),
+               "--chain", "kit", "kit_toggle", "block_toggle"]
+    assert toggle.main(command) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("Cell and block chains from the run of signoff 1.6c on configuration qugdi_study")
+    assert "kit    block  typ_0p80V_25C  lower  360.7 (b/c 1.00)" in out
+
+
+@pytest.mark.parametrize("chain, message", [(["kit", "kit_toggle", "absent_toggle"], "no [[spec]] row"),
+                                            (["ours", "kit_toggle", "kit_toggle"], "no chain kit")])
+def test_chains_command_refuses_a_bench_without_rows_or_no_kit(tmp_path, capsys, chain, message):
+    arguments = study_run(tmp_path)
+    assert toggle.main(["chains", arguments[1], "--config", str(tmp_path / "study.toml"), "--chain", *chain]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_chains_command_refuses_a_missing_run(tmp_path, capsys):
+    assert toggle.main(["chains", str(tmp_path / "run"), "--chain", "kit", "kit_toggle", "kit_toggle"]) == 1
+    assert "cannot read the report" in capsys.readouterr().err

@@ -83,7 +83,7 @@ def test_toggle_rate_against_a_plain_deck(tmp_path):
 
     # the bench's rate of the lower state and its L
     header = toggle.write_header(tmp_path / "header", "tt", 25)
-    jobs = [(CELL, VDD, state, header, list(NETLISTS.values())) for state in LEVELS]
+    jobs = [(CELL, VDD, state, header, list(NETLISTS.values()), False) for state in LEVELS]
     results = {result.state: result for result in toggle.measure_all(jobs, tmp_path / "bench", len(jobs))}
     state = toggle.lower({name: result.search.rate for name, result in results.items()})
     rate = results[state].search.rate

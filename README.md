@@ -194,6 +194,14 @@ feeds only the chain. CI of bit 0 is a square wave with 20 ps edges from rail to
 runs twice, with A = 1, B = 0 on every bit (state a1b0) and with A = 0, B = 1 (state a0b1), and the
 lower of the two rates is the chain's.
 
+A block chain puts one routed RCA16 (section Blocks), as `signoff extract` writes it with the
+capacitance of its wiring, in place of the 16 cells, and the option `--block` names it. The bench
+finds the block's ports by name, ci, co, a[i], b[i], s[i], VDD and VSS in either case and in any
+order, and drives and loads them as those of a cell chain. ci takes the square wave, co drives the
+inverter on its own supply, every a[i] and b[i] holds the state's level and each s[i] is left
+unloaded. A block without one of these ports of 16 bits, or with a port that such a chain does not
+know, stops the bench with a message that names the port.
+
 Each state at one supply runs in one ngspice process with one thread, as follows.
 
 1. The ripple run raises CI of bit 0 once and lowers it once. It gives L, the delay from 50 % of CI
@@ -269,7 +277,7 @@ row of a rival reads 0.
 | command | chains | supplies |
 |---|---|---|
 | `make check` | qugdi_fa_cmos28_1, the library's fastest cell chain, as bench `toggle` of `signoff/qugdi.toml` | typ_1p20V_25C and typ_0p80V_25C |
-| `make study` | the kit chain, as bench `kit_toggle` of `signoff/qugdi_study.toml` | typ_1p20V_25C and typ_0p80V_25C |
+| `make study` | the kit chain, the cell chain of qugdi_fa_cmos28_1 and the block chains of rca16_cmos28 and rca16_kit, as benches `kit_toggle`, `cmos28_toggle`, `rca16_cmos28_toggle` and `rca16_kit_toggle` of `signoff/qugdi_study.toml` | typ_1p20V_25C and typ_0p80V_25C |
 | `make toggle` | qugdi_fa_cmos28_1 and the kit chain, printed as a table with ratios | 1.2 V and 0.8 V, typical, 25 C |
 | `make lowvdd` | as `make toggle` | 1.2 V, 0.8 V and 0.6 V |
 
@@ -340,6 +348,30 @@ block as DEF from `6_final.odb`, whose components include them, and takes each k
 so the decap devices, a gate-tied NMOS and PMOS between the rails, stand in both netlists. The
 fillers hold no device.
 
+### The adders in the study
+
+`make study` signs off each RCA16 as a block, a `[[cell]]` with `row = false` in
+`signoff/qugdi_study.toml`, so that sign-off's drc, lvs, pex and logic judge the routed adder and
+`signoff extract` gives its netlist with the capacitance of its wiring. Its layout is
+`build/blocks/NAME/6_final.gds`. Its schematic is written from its netlist and never from its
+layout. Because the decaps hold devices and `6_final.v` leaves them out, `blocks/netlist.tcl` first
+writes `build/blocks/NAME/instances.v` from `6_final.odb` with every instance and its supply pins.
+`python3 -m qugdi.schematic` then writes `build/blocks/NAME/NAME.cdl`, one subcircuit whose
+instances take their pins in the order of their cell's CDL, the kit's `sg13g2_stdcell.cdl` or
+`cells/NAME/NAME.cdl`. Sign-off finds the cells' own subcircuits in the kit and in the library.
+
+The writer stops with the file and line on a cell that no CDL gives, a pin left open, connected
+twice or missing from the cell's CDL, a net that is not declared or that reaches no instance, and
+anything but ports, wires and instances, such as `assign`, a constant or a parameter.
+
+The block's Verilog model for logic is its `6_final.v` with the models of its cells, `verilog/qugdi.v`
+or the kit's `sg13g2_stdcell.v` and `sg13g2_udp.v`. Sign-off's logic check drives a sample of 300
+vectors of its 33 inputs at every corner of the study. Each vector lasts `step_ns = 12`, half again
+the slower ripple of the block chain through 16 bits at 0.8 V, the slowest corner (7.6 ns for
+rca16_cmos28 and 7.4 ns for rca16_kit, section Toggle bench). One such transient took about 56
+minutes on this machine, past sign-off's 30-minute time-out for a logic run, so the study
+configuration sets `patience = 3`, which triples every time-out of that configuration.
+
 ### Figures
 
 `make blocks` builds the sampler and both RCA16 blocks and prints their figures, which it also
@@ -399,7 +431,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pen
 |---|---|
 | `signoff/qugdi.limits.toml` | the specification's part: kind, kit, the corners with their Liberty, the spec rows and the goal on the area of qugdi_fa_cmos28_1 |
 | `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, the toggle bench, rebuilt views and planted faults |
-| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the library's cells and the kit chain's toggle bench |
+| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the library's cells, the routed RCA16 blocks, the toggle benches of the kit chain, the 28T cell chain and the block chains, and the rows of the last three |
 | `signoff/qugdi_study.limits.toml` | the study's specification: kind, kit, corners and the kit chain's stretch rows |
 | `signoff/pending` | every failing item, and every cell, view, corner, bench, block and fault not built yet |
 
@@ -490,7 +522,9 @@ LEF writer.
 | `qugdi/characterise.py` | Liberty from ngspice runs on the extracted netlists (`python3 -m qugdi.characterise`) |
 | `qugdi/verilog.py` | the Verilog model, with delays from the typical Liberty |
 | `qugdi/datasheet.py` | the datasheets (`python3 -m qugdi.datasheet`) |
-| `qugdi/toggle.py` | the toggle bench and the kit chain's figures (`python3 -m qugdi.toggle`) |
+| `qugdi/toggle.py` | the toggle bench, the kit chain's figures and the table of cell and block chains (`python3 -m qugdi.toggle`) |
+| `qugdi/blocks.py` | the blocks' netlists, the guard on ORFS's logs and the blocks' figures (`python3 -m qugdi.blocks`) |
+| `qugdi/schematic.py` | a routed block's CDL from its netlist of every instance (`python3 -m qugdi.schematic`) |
 
 The modules stand in floors with no import loop, which `tests/test_package.py` checks. The layout
 modules import nothing of characterisation, and the characteriser and the toggle bench share
