@@ -294,9 +294,13 @@ Fourth review
      - medium
      - rca16_gdi14 in a study configuration of the 1.2 V-only cells, each RCA16 with its own
        ``step_ns``.
-     - not covered yet. rca16_cmos28 and rca16_kit are routed by ``make blocks`` but are not
-       yet cells of the study configuration, which issue 21 adds
-       (``plan:bench:toggle_blocks``). The other RCA16 blocks wait for their cells
+     - rca16_cmos28 and rca16_kit are blocks of ``signoff/qugdi_study.toml`` with
+       ``step_ns = 12``, half again their block chains' slower 16-bit ripple at 0.8 V. In the
+       run of ``make study`` made for issue 21 on 20 December 2026, sign-off's logic passed on
+       both at all three corners, 115 of 115 items in 69 minutes with ``patience = 3``, since
+       one logic transient of such a block takes about 56 minutes. rca16_gdi14 waits for its
+       cell and for ``signoff/qugdi_1v2_study.toml`` (``plan:block:rca16_gdi14``,
+       ``plan:config:qugdi_1v2_study``), and the other RCA16 blocks for their cells
        (``plan:block:rca16_*``).
    * - 19
      - The toggle bench had no result for a chain that never ripples.
@@ -337,7 +341,12 @@ The three things that review did not check, and where they stand:
        the block as DEF from ``6_final.odb``, whose components hold the decap and filler cells,
        and takes each kit cell's netlist, so the decaps' devices stand on both sides. On the
        sampler of issue 20 the DEF held 122 decap and 56 filler cells and ``6_final.v`` none,
-       and LVS passed with 1652 devices matched. The fillers hold no device.
+       and LVS passed with 1652 devices matched. The fillers hold no device. The RCA16 blocks
+       of the study are signed off from a schematic of their own, which
+       ``python3 -m qugdi.schematic`` writes from the netlist of every instance that
+       ``blocks/netlist.tcl`` takes from ``6_final.odb``. In the run of ``make study`` made for
+       issue 21 their LVS matched 876 devices (rca16_cmos28, 214 decaps) and 924 (rca16_kit,
+       206 decaps).
 
 Fifth review
 ------------

@@ -147,3 +147,15 @@ def test_the_command_writes_the_schematic(tmp_path):
     assert text.startswith("* two, written from")
     assert ".SUBCKT two ci co VDD VSS a[1] a[0] b[1] b[0] s[1] s[0]\n" in text
     assert text.rstrip().endswith(".ENDS two")
+
+
+def test_names_declared_together_are_each_declared(tmp_path):
+    text = write(tmp_path, SMALL.replace(" inout VDD;\n inout VSS;", " inout VDD, VSS;"))
+    assert ".SUBCKT two ci co VDD VSS a[1] a[0]" in text
+
+
+def test_an_error_names_its_line_after_blank_lines_and_comments(tmp_path):
+    text = "\n// routed\n/* two\n   lines */\n" + SMALL.replace(".CO(c1)", ".CO(c9)")
+    line = 1 + text[:text.index("bit0 (")].count("\n")
+    with pytest.raises(InputError, match=rf"block\.v:{line}: bit0 is on c9"):
+        write(tmp_path, text)

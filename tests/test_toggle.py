@@ -910,3 +910,9 @@ def test_chains_command_refuses_a_bench_without_rows_or_no_kit(tmp_path, capsys,
 def test_chains_command_refuses_a_missing_run(tmp_path, capsys):
     assert toggle.main(["chains", str(tmp_path / "run"), "--chain", "kit", "kit_toggle", "kit_toggle"]) == 1
     assert "cannot read the report" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-9, None), (None, 2e-9)])
+def test_a_chain_with_one_edge_missing_did_not_ripple(rise, fall):
+    assert not Ripple(rise, fall, None, 5e-9, 6.0, 1).rippled
+    assert Ripple(2e-9, 2e-9, 1e-13, 5e-9, 6.0, 1).rippled

@@ -105,6 +105,35 @@ is 15 % smaller. The ripple delays are those of the middle adder of three in a c
 typical corner, 1.2 V, 25 C, from 50 % of CI to 50 % of CO, with the first CI driven by a 50 ps
 ramp (20 to 80 %).
 
+The block chains put the routed 16-bit adders of section Blocks in the same toggle bench, extracted
+with the capacitance of their wiring. `make study` prints them beside the cell chains, each figure
+with the ratio of block to cell chain and of the chain to the kit's of the same kind, for both
+states. The table gives the lower state of each chain from the run of `make study` made for issue 21
+on 20 December 2026 (signoff 1.6c, configuration qugdi_study, verdict PASS, ended 22:49 UTC), whose
+study stage took 69.4 minutes on 8 cores.
+
+| supply | chain | toggle | L rising | L falling | energy per edge | leakage | toggle of block over cell |
+|---|---|---|---|---|---|---|---|
+| 1.2 V | qugdi_fa_cmos28_1, cell chain | 2238 MHz | 2016 ps | 2030 ps | 247 fJ | 2.8 nW | |
+| 1.2 V | rca16_cmos28, block chain | 1360 MHz | 2370 ps | 2206 ps | 362 fJ | 169 nW | 0.61 |
+| 1.2 V | kit, cell chain | 915 MHz | 1823 ps | 2211 ps | 287 fJ | 8.2 nW | |
+| 1.2 V | rca16_kit, block chain | 904 MHz | 2018 ps | 2399 ps | 378 fJ | 168 nW | 0.99 |
+| 0.8 V | qugdi_fa_cmos28_1, cell chain | 847 MHz | 6471 ps | 6397 ps | 109 fJ | 0.91 nW | |
+| 0.8 V | rca16_cmos28, block chain | 435 MHz | 7551 ps | 7003 ps | 160 fJ | 15.6 nW | 0.51 |
+| 0.8 V | kit, cell chain | 361 MHz | 5924 ps | 6747 ps | 126 fJ | 2.6 nW | |
+| 0.8 V | rca16_kit, block chain | 348 MHz | 6513 ps | 7338 ps | 167 fJ | 16.8 nW | 0.96 |
+
+The wiring moves the 28T chain most. Its ripple delays grow by 9 to 18 % and the kit chain's by 9
+to 11 %, but the 28T chain's rising edge grows more than its falling one. The cell chain's edges lie
+within 1 % of each other and the block chain's 7 to 8 % apart, so each pulse narrows on its way down
+the chain and
+the rate falls to 0.61 of the cell chain's at 1.2 V and to 0.51 at 0.8 V. The kit chain is already
+limited by its slower fall and loses 1 to 4 %. The routed 28T adder still toggles 1.50 times as
+fast as the routed kit adder at 1.2 V and 1.25 times at 0.8 V. Energy per edge grows by a third to a
+half with the wiring's capacitance. A block chain's leakage is that of the block's whole supply,
+which also feeds the platform's decap cells (214 in rca16_cmos28, 206 in rca16_kit), so it is not
+the adders' own.
+
 ## Characterisation
 
 `make lib` runs `python3 -m qugdi.characterise` on the netlists that `signoff extract` writes, with
