@@ -40,6 +40,22 @@ def _length(text, path, number):
         raise InputError(f"{path}:{number}: size {text!r} {error}") from None
 
 
+def subcircuit_ports(text, source):
+    """Ports of each .SUBCKT of a SPICE or CDL text, by name as written; '+' lines continue a line.
+    A subcircuit given twice must have the same ports."""
+    found = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].upper() != ".SUBCKT":
+            continue
+        if len(words) < 2:
+            raise InputError(f"{source}: a .SUBCKT line has no name")
+        ports = [word for word in words[2:] if "=" not in word]
+        if found.setdefault(words[1], ports) != ports:
+            raise InputError(f"{source}: .SUBCKT {words[1]} is given twice with other ports")
+    return found
+
+
 def read(path, name):
     path = Path(path)
     try:

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from qugdi import InputError
+from qugdi import InputError, netlist
 
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|\S")
 
@@ -200,24 +200,17 @@ def read_netlist(path):
 
 
 def subcircuit_ports(paths):
-    """Ports of every .SUBCKT of some CDL files, by name; '+' lines continue a line."""
+    """Ports of every .SUBCKT of some CDL files, by name."""
     found = {}
     for path in map(Path, paths):
         try:
             text = path.read_text()
         except OSError as error:
             raise InputError(f"{path}: cannot read the CDL ({error.strerror})") from None
-        text = re.sub(r"\n\+", " ", text)
-        for number, line in enumerate(text.splitlines(), 1):
-            words = line.split()
-            if not words or words[0].upper() != ".SUBCKT":
-                continue
-            if len(words) < 2:
-                raise InputError(f"{path}: a .SUBCKT line has no name")
-            ports = [word for word in words[2:] if "=" not in word]
-            if words[1] in found and found[words[1]][0] != ports:
-                raise InputError(f"{path}: .SUBCKT {words[1]} has other ports than in {found[words[1]][1]}")
-            found.setdefault(words[1], (ports, path))
+        for name, ports in netlist.subcircuit_ports(text, path).items():
+            if name in found and found[name][0] != ports:
+                raise InputError(f"{path}: .SUBCKT {name} has other ports than in {found[name][1]}")
+            found.setdefault(name, (ports, path))
     if not found:
         raise InputError(f"no .SUBCKT in {', '.join(map(str, paths))}")
     return {name: ports for name, (ports, _) in found.items()}

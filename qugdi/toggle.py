@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from qugdi import InputError, read_toml
+from qugdi import InputError, netlist, read_toml
 from qugdi.spice import MODELS, Spice, SpiceError, crossing, integral, read_columns, work_folder, workers
 
 BITS = 16
@@ -238,13 +238,8 @@ def figures(ripple, found):
 
 
 def read_ports(text):
-    """Ports of each subcircuit of a netlist, by name in lower case; '+' lines continue a line."""
-    ports = {}
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
-    return ports
+    """Ports of each subcircuit of the chain's netlists, by name in lower case."""
+    return {name.lower(): ports for name, ports in netlist.subcircuit_ports(text, "the chain's netlists").items()}
 
 
 def instance(name, cell, ports, nets):

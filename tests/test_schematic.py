@@ -159,3 +159,16 @@ def test_an_error_names_its_line_after_blank_lines_and_comments(tmp_path):
     line = 1 + text[:text.index("bit0 (")].count("\n")
     with pytest.raises(InputError, match=rf"block\.v:{line}: bit0 is on c9"):
         write(tmp_path, text)
+
+
+@pytest.mark.parametrize("text, message", [(".SUBCKT\n.ENDS\n", "has no name"),
+                                           (".SUBCKT cell A Y\n.ENDS\n.SUBCKT cell Y A\n.ENDS\n", "given twice with other ports")])
+def test_a_garbled_subckt_line_fails(tmp_path, text, message):
+    (tmp_path / "bad.cdl").write_text(text)
+    with pytest.raises(InputError, match=message):
+        schematic.subcircuit_ports([tmp_path / "bad.cdl"])
+
+
+def test_a_cell_given_twice_alike_is_read_once(tmp_path):
+    (tmp_path / "twice.cdl").write_text(".SUBCKT cell A Y\n.ENDS\n.SUBCKT cell A Y\n.ENDS\n")
+    assert schematic.subcircuit_ports([tmp_path / "twice.cdl"]) == {"cell": ["A", "Y"]}
