@@ -172,3 +172,8 @@ def test_a_garbled_subckt_line_fails(tmp_path, text, message):
 def test_a_cell_given_twice_alike_is_read_once(tmp_path):
     (tmp_path / "twice.cdl").write_text(".SUBCKT cell A Y\n.ENDS\n.SUBCKT cell A Y\n.ENDS\n")
     assert schematic.subcircuit_ports([tmp_path / "twice.cdl"]) == {"cell": ["A", "Y"]}
+
+
+def test_a_cell_without_ports_reads_with_none(tmp_path):
+    (tmp_path / "bare.cdl").write_text(".SUBCKT bare\n.ENDS\n")
+    assert schematic.subcircuit_ports([tmp_path / "bare.cdl"]) == {"bare": []}

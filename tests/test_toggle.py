@@ -120,6 +120,16 @@ def test_judge_leaves_out_cycles_before_ripple_plus_one_period():
     assert not judged(times, volts)
 
 
+@pytest.mark.parametrize("periods", [3, 7])
+def test_judge_reads_a_cycle_that_starts_just_at_ripple_plus_one_period(periods):
+    # L is a whole number of periods, so cycle L / T + 1 starts on L plus one period, and is judged
+    ripple = periods * PERIOD
+    times, volts = wave(PERIOD, START, 12, VDD, 0.0, stuck=[periods + 1])
+    assert not judge(times, volts, VDD, START, PERIOD, ripple, START + 12 * PERIOD)
+    times, volts = wave(PERIOD, START, 12, VDD, 0.0, stuck=range(periods + 1))
+    assert judge(times, volts, VDD, START, PERIOD, ripple, START + 12 * PERIOD)
+
+
 def test_judge_fails_a_cycle_stuck_at_the_end():
     times, volts = wave(PERIOD, START, 12, VDD, 0.0, stuck=[11])
     assert not judged(times, volts)
