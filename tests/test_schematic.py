@@ -177,3 +177,8 @@ def test_a_cell_given_twice_alike_is_read_once(tmp_path):
 def test_a_cell_without_ports_reads_with_none(tmp_path):
     (tmp_path / "bare.cdl").write_text(".SUBCKT bare\n.ENDS\n")
     assert schematic.subcircuit_ports([tmp_path / "bare.cdl"]) == {"bare": []}
+
+
+def test_an_escaped_name_loses_only_its_backslash(tmp_path):
+    _, instances, _ = parsed(write(tmp_path, SMALL.replace("bit1 (", "\\bit1/x (")))
+    assert instances["Xbit1/x"][1] == "qugdi_fa_cmos28_1"

@@ -926,3 +926,19 @@ def test_chains_command_refuses_a_missing_run(tmp_path, capsys):
 def test_a_chain_with_one_edge_missing_did_not_ripple(rise, fall):
     assert not Ripple(rise, fall, None, 5e-9, 6.0, 1).rippled
     assert Ripple(2e-9, 2e-9, 1e-13, 5e-9, 6.0, 1).rippled
+
+
+def test_cells_of_the_kit_chain_and_of_a_cell_chain():
+    assert toggle.chain_cells("kit") == ["sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_inv_1"]
+    assert toggle.chain_cells(CELL) == [CELL, "sg13g2_inv_1"]
+
+
+@pytest.mark.parametrize("at", ["begin", "end"])
+def test_extremes_hold_both_samples_of_a_step_on_either_bound(at):
+    # a waveform at 0.2 V that steps to 1.1 V on a bound, given as two samples at that time, and is
+    # back at 0.2 V on the other bound
+    if at == "begin":
+        times, volts = [1e-9, 2e-9, 2e-9, 2.5e-9, 4e-9], [0.2, 0.2, 1.1, 0.2, 0.2]
+    else:
+        times, volts = [1e-9, 2.5e-9, 3e-9, 3e-9, 4e-9], [0.2, 0.2, 0.2, 1.1, 1.1]
+    assert toggle.extremes(times, volts, 2e-9, 3e-9) == (0.2, 1.1)
