@@ -1,14 +1,17 @@
 toggle rate of a 16-bit chain of qugdi_fa_cmos28_1 in one propagate state
 * tests/test_toggle_rate.py runs this deck on build/extracted/qugdi_fa_cmos28_1.spice, typical, 1.2 V,
-* 25 C, at 0.95 and 1.05 times the toggle bench's rate, and sets the rate in MHz, L in ns and the
-* state's A and B below. The values as written are the bench's rate and L of state a1b0, as that
-* test printed them. Outside that test it needs a run folder two levels under build/, as the includes say.
+* 25 C, at 0.95 and 1.05 times the toggle bench's rate, with no wire load and with 2.2 fF, and sets
+* the rate in MHz, L in ns, the state's A and B and the wire load in farads below. The values as
+* written are the bench's rate and L of the lower state, a0b1, with no wire load, as that test
+* printed them for issue 34.
+* Outside that test it needs a run folder two levels under build/, as the includes say.
 
 .param vdd=1.2
-.param rate=1839.33
-.param latency=2.50176
-.param a=1
-.param b=0
+.param rate=2502.37
+.param latency=2.07303
+.param a=0
+.param b=1
+.param wire=0
 
 .lib cornerMOSlv.lib mos_tt
 .include ../../extracted/qugdi_fa_cmos28_1.spice
@@ -52,6 +55,25 @@ x13 a b c13 c14 s13 vchain vss qugdi_fa_cmos28_1
 x14 a b c14 c15 s14 vchain vss qugdi_fa_cmos28_1
 x15 a b c15 c16 s15 vchain vss qugdi_fa_cmos28_1
 
+* wire load on each carry net between two cells, as toggle bench --wire puts it. The capacitors stay
+* in at wire=0; a run of this deck with them and one without them took the same time points and
+* gave CO of bit 15 within 1 pV.
+cwire1 c1 vss {wire}
+cwire2 c2 vss {wire}
+cwire3 c3 vss {wire}
+cwire4 c4 vss {wire}
+cwire5 c5 vss {wire}
+cwire6 c6 vss {wire}
+cwire7 c7 vss {wire}
+cwire8 c8 vss {wire}
+cwire9 c9 vss {wire}
+cwire10 c10 vss {wire}
+cwire11 c11 vss {wire}
+cwire12 c12 vss {wire}
+cwire13 c13 vss {wire}
+cwire14 c14 vss {wire}
+cwire15 c15 vss {wire}
+
 * CO of bit 15 drives one kit inverter on a supply of its own
 xload load c16 vload vss sg13g2_inv_1
 
@@ -66,6 +88,11 @@ xload load c16 vload vss sg13g2_inv_1
 .meas tran low2 min v(c16) from={begin2} to={begin3}
 .meas tran high3 max v(c16) from={begin3} to={end3}
 .meas tran low3 min v(c16) from={begin3} to={end3}
+
+* L of the first rising and the first falling edge, from CI of bit 0 to CO of bit 15 at half the
+* supply. At a rate where CO of bit 15 misses the first pulse, ngspice reports both as failed.
+.meas tran ripple_rise trig v(c0) val={vdd/2} rise=1 targ v(c16) val={vdd/2} rise=1
+.meas tran ripple_fall trig v(c0) val={vdd/2} fall=1 targ v(c16) val={vdd/2} fall=1
 
 * the window as the deck took it, and the time the run reached
 .meas tran window_begin param='begin1'

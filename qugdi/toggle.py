@@ -70,6 +70,9 @@ CHAIN_FIGURES = ("toggle_mhz", "ripple_rise_ps", "ripple_fall_ps", "energy_fj", 
 # flags, which have no ratio to the kit's
 FLAGS = ("clipped", "rippled")
 
+# units of --wire, in farads
+WIRE_UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+
 
 class ToggleError(Exception):
     """A run that failed or gave a waveform that cannot be judged; the bench fails."""
@@ -299,7 +302,44 @@ def block_lines(block, ports):
     return lines
 
 
-def deck(chain, state, vdd, header, netlists, block=False):
+def wire_farads(text):
+    """A capacitance with its unit, 2.2f or 2.2fF, in farads. A bare F is refused, since SPICE reads
+    it as femto and a reader as farads."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Z]*)\s*", text)
+    if not match:
+        raise InputError(f"wire load {text!r} is not a number with a unit, such as 2.2f")
+    number, unit = match.groups()
+    if not unit:
+        raise InputError(f"wire load {text!r} has no unit; give it as 2.2f or 2.2fF")
+    if unit[:1] not in WIRE_UNITS or unit[1:] not in ("", "F"):
+        raise InputError(f"wire load {text!r} has the unit {unit!r}; it takes {', '.join(WIRE_UNITS)}, with or without F")
+    farads = float(number) * WIRE_UNITS[unit[0]]
+    if not math.isfinite(farads) or farads < 0:
+        raise InputError(f"wire load {text!r} is negative or not finite")
+    if farads == 0 and re.search(r"[1-9]", re.split(r"[eE]", number)[0]):
+        raise InputError(f"wire load {text!r} is too small to tell from no wire")
+    return farads
+
+
+def wire_option(text):
+    try:
+        return wire_farads(text)
+    except InputError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def wire_lines(wire):
+    """A capacitor to VSS on each carry net between two cells, c1 to c15; none for no wire."""
+    if wire < 0 or not math.isfinite(wire):
+        raise ToggleError(f"wire load {wire} F is negative or not finite")
+    if not wire:
+        return []
+    return [f"cwire{bit} c{bit} vss {wire:.6g}" for bit in range(1, BITS)]
+
+
+def deck(chain, state, vdd, header, netlists, block=False, wire=0.0):
+    if block and wire:
+        raise ToggleError(f"block {chain} has its wiring extracted; a wire load is for a cell chain")
     texts = []
     for path in netlists:
         try:
@@ -319,6 +359,7 @@ def deck(chain, state, vdd, header, netlists, block=False):
              f"vb b 0 {b * vdd:g}",
              f"vci c0 0 pulse(0 {vdd:g} {START_NS}n {EDGE_NS}n {EDGE_NS}n 1n 2n)",
              *(block_lines(chain, ports) if block else chain_lines(chain, ports)),
+             *wire_lines(wire),
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -430,11 +471,11 @@ def bounds(latency_ns):
     return 1e3 / (2 * latency_ns), 1e3 * BITS / (2 * latency_ns)
 
 
-def measure(chain, state, vdd, header, netlists, folder, block=False):
+def measure(chain, state, vdd, header, netlists, folder, block=False, wire=0.0):
     started = time.monotonic()
     spice = Spice(folder)
     try:
-        spice.load(deck(chain, state, vdd, header, netlists, block), "chain.sp")
+        spice.load(deck(chain, state, vdd, header, netlists, block, wire), "chain.sp")
         found_ripple = ripple(spice, vdd, HALF_NS * (1.2 / vdd) ** 3)
         if found_ripple.rippled:
             latency = found_ripple.latency_ns
@@ -479,13 +520,13 @@ def chain_cells(chain):
 
 
 def measure_all(jobs, folder, count):
-    """Every (chain, vdd, state, header, netlists, block) job, one ngspice process a worker, each in
-    a folder of its own under folder. It deletes nothing, so the caller gives a folder that is new
-    or that work_folder emptied."""
+    """Every (chain, vdd, state, header, netlists, block, wire) job, one ngspice process a worker,
+    each in a folder of its own under folder. It deletes nothing, so the caller gives a folder that
+    is new or that work_folder emptied."""
 
     def one(job):
-        chain, vdd, state, header, netlists, block = job
-        return measure(chain, state, vdd, header, netlists, Path(folder) / f"{chain}_{vdd:g}V_{state}", block)
+        chain, vdd, state, header, netlists, block, wire = job
+        return measure(chain, state, vdd, header, netlists, Path(folder) / f"{chain}_{vdd:g}V_{state}", block, wire)
 
     with ThreadPoolExecutor(max_workers=max(1, min(count, len(jobs)))) as pool:
         return list(pool.map(one, jobs))
@@ -630,6 +671,8 @@ def main(argv=None):
     bench.add_argument("--netlist", action="append", required=True, help="the chain's cells, as $SIGNOFF_NETLIST")
     bench.add_argument("--kit", help="the kit chain's figures, printed beside these and as ratios")
     bench.add_argument("--corner", help="the corner of --kit to read")
+    bench.add_argument("--wire", type=wire_option, default=0.0,
+                       help="a capacitor to VSS on each carry net between two cells of a cell chain, such as 2.2f")
     bench.add_argument("--work", required=True)
 
     compare = commands.add_parser("table", help="chains beside the kit chain at each supply, as a table")
@@ -638,6 +681,7 @@ def main(argv=None):
     compare.add_argument("--process", default="tt")
     compare.add_argument("--temp", type=float, default=25)
     compare.add_argument("--extracted", default="build/extracted")
+    compare.add_argument("--wire", type=wire_option, default=0.0, help="as bench --wire, on every cell chain")
     compare.add_argument("--work", default="build/toggle")
     compare.add_argument("--workers", type=int, default=workers())
 
@@ -671,8 +715,10 @@ def main(argv=None):
 def run_bench(args):
     if args.kit and not args.corner:
         raise InputError("--kit needs --corner")
+    if args.block and args.wire:
+        raise InputError(f"block {args.chain} has its wiring extracted; --wire is for a cell chain")
     kit = read_kit(args.kit, args.corner) if args.kit else None
-    jobs = [(args.chain, args.vdd, state, args.header, args.netlist, args.block) for state in STATES]
+    jobs = [(args.chain, args.vdd, state, args.header, args.netlist, args.block, args.wire) for state in STATES]
     with work_folder(args.work, TOOL) as folder:
         started = time.monotonic()
         results = measure_all(jobs, folder, len(jobs))
@@ -681,7 +727,8 @@ def run_bench(args):
         for result in results:
             if not result.ripple.rippled:
                 print(f"state {result.state} did not ripple: {result.ripple.problem}")
-        print(f"toggle bench of {args.chain} at {args.vdd:g} V: {sum(result.search.runs + result.ripple.runs for result in results)} runs "
+        loaded = f" with {args.wire * 1e15:g} fF a carry net" if args.wire else ""
+        print(f"toggle bench of {args.chain} at {args.vdd:g} V{loaded}: {sum(result.search.runs + result.ripple.runs for result in results)} runs "
               f"in {len(jobs)} processes, {(time.monotonic() - started) / 60:.1f} min")
     return 0
 
@@ -694,7 +741,7 @@ def run_table(args):
         for chain in chains:
             netlists = [Path(args.extracted) / f"{cell}.spice" for cell in chain_cells(chain)]
             for vdd in args.vdd:
-                jobs += [(chain, vdd, state, header, netlists, False) for state in STATES]
+                jobs += [(chain, vdd, state, header, netlists, False, args.wire) for state in STATES]
         started = time.monotonic()
         results = measure_all(jobs, folder / "runs", args.workers)
         groups = {}

@@ -747,7 +747,7 @@ def test_measure_all_runs_no_more_chains_at_once_than_its_workers(tmp_path, monk
     changed = threading.Condition()
     running, peak = [0], [0]
 
-    def measure(chain, state, vdd, header, netlists, folder, block):
+    def measure(chain, state, vdd, header, netlists, folder, block, wire):
         with changed:
             running[0] += 1
             peak[0] = max(peak[0], running[0])
@@ -759,7 +759,7 @@ def test_measure_all_runs_no_more_chains_at_once_than_its_workers(tmp_path, monk
         return folder.name
 
     monkeypatch.setattr(toggle, "measure", measure)
-    work = [(f"chain{index}", 1.2, "a1b0", "header.spice", [], False) for index in range(jobs)]
+    work = [(f"chain{index}", 1.2, "a1b0", "header.spice", [], False, 0.0) for index in range(jobs)]
     assert toggle.measure_all(work, tmp_path, count) == [f"chain{index}_1.2V_a1b0" for index in range(jobs)]
     assert peak[0] == most
 
@@ -831,6 +831,96 @@ def test_a_block_of_sixteen_cells_toggles_as_their_chain(tmp_path, capsys):
     assert chain["toggle_mhz"] > 0 and set(block) == set(chain)
     for name, value in chain.items():
         assert block[name] == pytest.approx(value, rel=1e-6), name
+
+
+@pytest.mark.parametrize("text, farads", [("2.2f", 2.2e-15), ("2.2fF", 2.2e-15), ("0f", 0.0), ("1.5p", 1.5e-12),
+                                          ("1.5pF", 1.5e-12), ("800a", 8e-16)])
+def test_a_wire_load_in_farads(text, farads):
+    assert toggle.wire_farads(text) == pytest.approx(farads, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("-2.2f", "is negative"), ("-0.001f", "is negative"), ("2.2x", "has the unit 'x'"),
+    ("abc", "is not a number with a unit"), ("", "is not a number with a unit"),
+    ("2.2.2f", "is not a number with a unit"), ("2.2", "has no unit"), ("2.2F", "has the unit 'F'"),
+    ("2.2fFF", "has the unit 'fFF'"), ("1e-400f", "is too small")])
+def test_a_wire_load_refused(text, message):
+    with pytest.raises(InputError) as refused:
+        toggle.wire_farads(text)
+    assert str(refused.value).startswith(f"wire load {text!r} {message}")
+
+
+@pytest.mark.parametrize("command", ["bench", "table"])
+def test_a_refused_wire_load_stops_the_command(tmp_path, capsys, command):
+    with pytest.raises(SystemExit) as stopped:
+        if command == "bench":
+            bench(tmp_path, "switch_adder", CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice",
+                  extra=["--wire", "2.2x"])
+        else:
+            toggle.main(["table", "switch_adder", "--vdd", str(VDD), "--wire", "2.2x", "--work", str(tmp_path / "work")])
+    assert stopped.value.code == 2
+    assert "--wire" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
+
+
+def wire_deck(tmp_path, **wire):
+    netlists = [CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice"]
+    return toggle.deck("switch_adder", "a1b0", VDD, header(tmp_path), netlists, **wire)
+
+
+def capacitors(text):
+    return [line.split() for line in text.splitlines() if line[:1].lower() == "c"]
+
+
+@pytest.mark.parametrize("wire", [1e-18, 2.2e-15, 3e-13])
+def test_a_wire_load_puts_one_capacitor_on_each_carry_net_between_two_cells(tmp_path, wire):
+    loaded = wire_deck(tmp_path, wire=wire)
+    carries = []
+    for line in capacitors(loaded):
+        assert len(line) == 4, line
+        _, first, second, value = line
+        assert "vss" in (first, second), line
+        assert float(value) == pytest.approx(wire, rel=1e-6, abs=0), line
+        carries.append(first if second == "vss" else second)
+    assert len(carries) == BITS - 1
+    assert set(carries) == {f"c{bit}" for bit in range(1, BITS)}
+
+    # the rest as without the load
+    assert [line for line in loaded.splitlines() if line[:1].lower() != "c"] == wire_deck(tmp_path).splitlines()
+
+
+def test_no_wire_load_leaves_the_deck_as_it_was(tmp_path):
+    unloaded = wire_deck(tmp_path)
+    assert not capacitors(unloaded)
+    assert wire_deck(tmp_path, wire=0.0) == unloaded
+
+
+def test_a_wire_load_adds_its_charge_to_the_energy_of_each_edge(tmp_path, capsys):
+    netlists = (CASES / "toggle_switch_adder.spice", EXTRACTED / "sg13g2_inv_1.spice")
+    assert bench(tmp_path / "bare", "switch_adder", *netlists) == 0
+    bare = printed(capsys.readouterr().out)
+    assert bench(tmp_path / "loaded", "switch_adder", *netlists, extra=["--wire", "100f"]) == 0
+    said = capsys.readouterr().out
+    assert f"toggle bench of switch_adder at {VDD:g} V with 100 fF a carry net:" in said
+    loaded = printed(said)
+
+    # 15 carry nets of 100 fF each take C V^2 from VDD once a cycle, which is two CI edges
+    added_fj = (BITS - 1) * 100e-15 * VDD ** 2 / 2 * 1e15
+    for state in toggle.STATES:
+        assert loaded[f"energy_fj_{state}"] - bare[f"energy_fj_{state}"] == pytest.approx(added_fj, rel=0.01)
+
+
+def test_a_block_chain_refuses_a_wire_load(tmp_path):
+    netlists = [CASES / "toggle_switch_adder.spice", CASES / "toggle_switch_block.spice", EXTRACTED / "sg13g2_inv_1.spice"]
+    with pytest.raises(ToggleError, match="block switch_block has its wiring extracted; a wire load is for a cell chain"):
+        toggle.deck("switch_block", "a1b0", VDD, header(tmp_path), netlists, block=True, wire=1e-18)
+
+
+def test_the_bench_of_a_block_refuses_a_wire_load(tmp_path, capsys):
+    assert bench(tmp_path, "switch_block", CASES / "toggle_switch_adder.spice", CASES / "toggle_switch_block.spice",
+                 EXTRACTED / "sg13g2_inv_1.spice", extra=["--block", "--wire", "2.2f"]) == 1
+    assert "block switch_block has its wiring extracted; --wire is for a cell chain" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
 
 
 INCLUDED = """[[spec]]
