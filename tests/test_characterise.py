@@ -87,6 +87,27 @@ def test_slew_thresholds_in_the_wrong_order_raise(monkeypatch, input_edge, outpu
         delay_and_slew(times, input_volts, output_volts, VDD, input_edge, output_edge)
 
 
+# the output steps between two samples at 4 ns, so it crosses 20 % and 80 % at once
+@pytest.mark.parametrize("output_edge, output_volts", [
+    ("fall", [VDD, VDD, VDD, VDD, 0, 0]),
+    ("rise", [0, 0, 0, 0, VDD, VDD]),
+], ids=["fall", "rise"])
+def test_zero_slew_is_refused(output_edge, output_volts):
+    times = [0, 1, 2, 4, 4, 5]
+    with pytest.raises(Unsettled, match="wrong order"):
+        delay_and_slew(times, [0, 0, VDD, VDD, VDD, VDD], output_volts, VDD, "rise", output_edge)
+
+
+# SETTLED, 2 % of 1.2 V, is 0.024 V, which a falling output can end on exactly in floating point; a rising
+# one cannot end on 1.176 V exactly, so its cases stand 1 mV either side
+@pytest.mark.parametrize("output_edge, last, good", [
+    ("fall", 0.024, True), ("fall", 0.025, False), ("rise", 1.177, True), ("rise", 1.175, False),
+])
+def test_output_settles_within_settled_of_its_rail(output_edge, last, good):
+    start = VDD if output_edge == "fall" else 0.0
+    assert characterise.settled([start, last], VDD, output_edge) == good
+
+
 # Liberty's slew_derate_from_library is the factor from a table's slew to the time between the slew
 # thresholds, so a table's slew is that time divided by it
 @pytest.mark.parametrize("derate", [1, 0.5])

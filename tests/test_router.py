@@ -123,6 +123,23 @@ def test_dogleg_rounds_bound():
     assert error.value.pairs == ()
 
 
+# B and A swap places in height between x = 1000 and 3000, and A has columns 500 and 2000 between
+# its ends; a cut at 500 would part the constraints at 0 and 1000, so the dogleg goes at 2000
+@pytest.mark.parametrize("b_above_on_the_left", [True, False], ids=["b_above_on_the_left", "a_above_on_the_left"])
+def test_dogleg_lies_past_every_column_of_a_constraint(b_above_on_the_left):
+    low, high = (500, 800), (3000, 3300)
+    left_a, left_b = (low, high) if b_above_on_the_left else (high, low)
+    case = channel(("A", 0, *left_a), ("B", 0, *left_b), ("A", 500, 1500, 1800),
+                   ("A", 1000, *left_a), ("B", 1000, *left_b), ("A", 2000, 1500, 1800),
+                   ("A", 3000, *left_b), ("B", 3000, *left_a))
+    routing = route(case, RULES)
+    check(routing, case)
+    assert [(trunk.net, trunk.x0, trunk.x1) for trunk in routing.trunks] == [
+        ("A/1", -145, 2145), ("A/2", 1855, 3145), ("B", -145, 3145)]
+    lower, upper = ("A/1", "A/2") if b_above_on_the_left else ("A/2", "A/1")
+    assert routing.assignment[upper] > routing.assignment["B"] > routing.assignment[lower]
+
+
 def test_cycle_without_dogleg_column():
     case = channel(("A", 0, 3000, 3300), ("B", 0, 500, 800), ("B", 1000, 3000, 3300), ("A", 1000, 500, 800))
     with pytest.raises(RouteError, match=r"qugdi_test half sum: vertical constraints A above B above A"):

@@ -1,8 +1,10 @@
 import klayout.db as db
 import pytest
 
-from qugdi import cell, layers
-from tests.conftest import CELL
+from qugdi import cell, layers, rules as rule_table, template as templates
+from tests.conftest import CELL, ROOT
+
+CASES = ROOT / "tests" / "cases"
 
 # height of each rail in nm, its net, and whether its tap is a substrate tap rather than an NWell tap
 RAILS = [(0, "VSS", True), (3780, "VDD", False), (7560, "VSS", True)]
@@ -48,3 +50,12 @@ def test_tap_is_of_its_rail_type(tmp_path, height, net, substrate):
         else:
             assert (piece - nwell).is_empty(), f"{net} tap {piece} is not all in NWell"
             assert (piece & psd).is_empty(), f"{net} tap {piece} lies in pSD"
+
+
+# the least trunk length is the greater of M2.d over M2.a, on the grid, and 2 V2.a + V2.b + 2 M2.c1:
+# the kit's 144000 nm2 over 200 nm gives 720 nm against 2 * 190 + 220 + 2 * 50 = 700 nm, and
+# the case's V2.b of 245 nm gives 725 nm against the same 720 nm
+@pytest.mark.parametrize("table, least", [(rule_table.RULE_FILE, 720), (CASES / "rules_via2_space_wide.toml", 725)],
+                         ids=["metal2_area", "via2_pair"])
+def test_trunk_least_takes_the_greater_term(table, least):
+    assert templates.make(rule_table.load(table)).trunk_least == least
