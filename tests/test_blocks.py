@@ -220,7 +220,7 @@ def test_a_carry_through_all_sixteen_bits_is_among_the_vectors():
 
 
 ORFS_GOOD = FIXTURES / "orfs_sampler_synth.txt"
-LIBERTY = ["/work/main/build/lib/qugdi_typ_1p20V_25C.lib"]
+LIBERTY = [str(ROOT / "build" / "lib" / "qugdi_typ_1p20V_25C.lib")]
 
 
 def test_logs_of_a_good_flow_pass():
