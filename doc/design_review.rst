@@ -1,14 +1,14 @@
 Design review findings
 ======================
 
-The plan of qugdi had six reviews. The first found the ten faults below, and the architecture
-was changed for each. The second, on the changed plan, found five more cases. The third, after
-the first cell was drawn, found five faults in the plan as it changed then (findings 11 to 15 of
-the design review of the qugdi architecture, section Third review). The fourth, after the
-characteriser and the toggle bench, found five more (findings 16 to 20, section Fourth review) and
-named three things it did not check. The fifth, on the lock and the area bound, found three
-(findings 21 to 23), and the sixth, on the fast-carry mirror adder, found five (findings 24 to
-28). This page gives each case in
+The plan of qugdi had seven reviews. The first found the ten faults below, and the architecture was
+changed for each. The second, on the changed plan, found five more cases. The third, after the
+first cell was drawn, found five faults in the plan as it changed then (findings 11 to 15 of the
+design review of the qugdi architecture, section Third review). The fourth, after the characteriser
+and the toggle bench, found five more (findings 16 to 20, section Fourth review) and named three
+things it did not check. The fifth, on the lock and the area bound, found three (findings 21 to
+23), the sixth, on the fast-carry mirror adder, found five (findings 24 to 28), and the seventh, on
+the carry balance under routed wiring, found four (findings 29 to 32). This page gives each case in
 short, its fix and what covers it in the project as it stands. The covered-by column names only a
 test or a run that exists. A part that is not built yet says so there, and its row in
 ``signoff/pending`` carries the rule it must follow.
@@ -47,9 +47,10 @@ First review
        crossing the VDD rail on Metal2 shorts to VDD under a strap.
      - high
      - The cells cross the VDD rail on poly only, through a gap in the NWell tap, and draw no
-       Metal2 over any rail (second review, case 1). The strapped block is row
-       ``plan:block:sampler``.
-     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``
+       Metal2 over any rail (second review, case 1). The sampler block is routed under the
+       platform's strapped grid.
+     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``, and the sampler's DRC and LVS
+       in the routed check of ``signoff run signoff/qugdi.toml`` in every ``make check``
    * - 4
      - A Metal1 trunk channel between the gate pads of the 28T adder holds one track, and the
        sum half needs at least five.
@@ -57,15 +58,16 @@ First review
      - Trunks are Metal2 over the whole half on the 0.42 um grid, six of which take a via clear
        of the rails. Branches are vertical Metal1.
      - ``tests/test_cell.py::test_router_fits_the_28t_netlist`` and ``test_track_budget``
-       (the cell builds with a budget of 5 tracks and stops at 4). Each half of
-       qugdi_fa_cmos28_1 uses 5 of its 6 tracks, as ``make`` prints. Sign-off drc and lvs pass.
+       (the cell builds with budgets of 5 and 6 tracks and stops one below either). The carry
+       half of qugdi_fa_cmos28_1 uses 5 of its 6 tracks and the sum half 6, as ``make`` prints.
+       Sign-off drc and lvs pass.
    * - 5
      - Two nets on one track either merge, which only LVS sees, or keep legal spacing, so the
        router fault could not fail DRC.
      - high
      - Two patches of the router, each with its own entry (finding 13).
      - Sign-off faults, entries ``router_shared_track`` (lvs) and ``router_track_spacing``
-       (drc), results under finding 13.
+       (drc, open since issue 34), results under finding 13.
    * - 6
      - The carry-select cut could not be made in a plan, which holds no wiring.
      - medium
@@ -130,9 +132,10 @@ Second review
        so the cells could not be used under an ordinary strapped grid.
      - high
      - Fixed in the generator: only gates lined up in both P rows cross, on poly, and no Metal2
-       lies over a rail. qugdi_fa_cmos28_1 needs no other crossing. The sampler block must use
-       the kit's strapped grid (row ``plan:block:sampler``).
-     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``
+       lies over a rail. qugdi_fa_cmos28_1 needs no other crossing. The sampler block uses
+       the platform's strapped grid.
+     - ``tests/test_cell.py::test_metal2_keeps_off_the_rails``, and the sampler's DRC and LVS
+       in the routed check of ``signoff run signoff/qugdi.toml`` in every ``make check``
    * - 2
      - At 0.8 V a 1 passed by an NMOS stays below a 0 passed by a PMOS, so no restorer can
        separate them, and the carry path has two such devices in series.
@@ -216,13 +219,15 @@ Third review
      - Two patches, each a deliberate test bug with its own entry.
        ``tests/faults/router_shared_track.patch`` ignores the spans, so trunks of different
        nets overlap and merge. ``tests/faults/router_track_spacing.patch`` leaves the Metal2
-       spacing out of the widened spans, so in qugdi_fa_cmos28_1 the trunks of SN and CI end
-       0.12 um apart on one track.
-     - Sign-off faults. ``router_shared_track`` is caught by lvs. ``router_track_spacing`` is
-       caught by drc (M2.b at 2.925, 5.04 in a patched copy with
-       ``signoff run --only drc,lvs``). The same copy also failed lvs, with SN and CI joined,
-       where the review expected two nets. Both entries rebuild the GDS only (``make gds``),
-       since in the full build the LEF writer stops first on a pin shape that holds two nets.
+       spacing out of the widened spans, so in qugdi_fa_cmos28_1 as first resized the trunks of
+       SN and CI ended 0.12 um apart on one track.
+     - Sign-off faults. ``router_shared_track`` is caught by lvs. ``router_track_spacing`` was
+       caught by drc on the cell as first resized. The cell resized for issue 34 routes its sum
+       half on six tracks, and the patch leaves its GDS byte for byte as it was, so no check can
+       catch it there. That entry is open in ``signoff/pending``, and
+       ``tests/test_router.py::test_track_sharing_limit`` fails on the same patch. Both entries
+       rebuild the GDS only (``make gds``), since in the full build the LEF writer stops first on
+       a pin shape that holds two nets.
    * - 14
      - Two configurations shared one Liberty file per corner and one routed block.
      - medium
@@ -435,3 +440,50 @@ The five findings are all on qugdi_fa_cmos36_1, which is not built yet. Its rows
      - medium
      - The architecture gives the starting widths device by device.
      - not built yet
+
+Seventh review
+--------------
+
+The four findings are on the carry balance of qugdi_fa_cmos28_1 under the wiring of a routed
+block, after its block chain toggled at 0.61 of its cell chain's rate at 1.2 V and 0.51 at 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 29
+     - No width that the rows allow might meet the skew rule at both supplies, since every
+       recorded width moved the 0.8 V skew about three times as much as the 1.2 V skew.
+     - high
+     - The plan states the requirement, not the widths. A case that no drawable sizing meets
+       stays in its row and in ``signoff/pending`` with its measured skew, and the rule is not
+       eased.
+     - The sizing runs in the cell's plan, both states, both supplies, at 0 and 2.2 fF, and the
+       rows of the benches ``toggle`` and ``toggle_routed`` in every ``make check``
+   * - 30
+     - At 4.4 fF a carry net the workshop cell passed 15 % at 1.2 V.
+     - high
+     - The rule binds with ideal wires and at 2.2 fF, the routed block's mean. The chain at
+       4.4 fF is a study figure.
+     - The rows of ``toggle_routed`` in ``make check``, and the stretch rows ``cmos28_wire4p4_*``
+       of ``signoff/qugdi_study.toml``
+   * - 31
+     - The CI budget did not hold a second toggle bench.
+     - high
+     - The budget carries the second bench. When a phase's CI passes 50 minutes on 2 cores, the
+       ideal-wire bench of the 28T leaves CI first and the routed bench stays.
+     - The stage and bench minutes that ``.ci/run`` prints in every run
+   * - 32
+     - The 4.4 fF point bound nothing, the rivals had no 2.2 fF chain, and the sentence on
+       named cells pointed at the study rows.
+     - medium
+     - The rivals' chains run at 0, 2.2 and 4.4 fF in the study configurations and the 28T's at
+       4.4 fF. Each CI row names its cell.
+     - The 28T's rows at 4.4 fF in ``signoff/qugdi_study.toml``. Every row of ``toggle_routed``
+       names qugdi_fa_cmos28_1. The rivals' chains are row ``plan:bench:toggle_rivals``, not
+       built yet

@@ -52,18 +52,21 @@ def test_build_is_repeatable_across_processes(tmp_path):
     assert all(output == outputs[0] for output in outputs[1:])
 
 
-@pytest.mark.parametrize("tracks, good", [(5, True), (4, False)])
-def test_track_budget(sources, capsys, tracks, good):
+# the carry half uses 5 tracks and the sum half 6
+@pytest.mark.parametrize("carry, sum_half, used", [(5, 6, None), (4, 6, 5), (5, 5, 6)])
+def test_track_budget(sources, capsys, carry, sum_half, used):
     plan = sources / "cells" / CELL / "plan.toml"
     text = plan.read_text()
     assert text.count("tracks = 6\n") == 2
-    plan.write_text(text.replace("tracks = 6\n", f"tracks = {tracks}\n"))
+    carry_at = text.index("tracks = 6\n")
+    text = text[:carry_at] + f"tracks = {carry}\n" + text[carry_at:].replace("tracks = 6\n", "", 1)
+    plan.write_text(text.replace("tracks = 6\n", f"tracks = {sum_half}\n"))
     status = cell.main([CELL, "--source", str(sources / "cells"), "--gds", str(sources / "gds")])
-    if good:
+    if used is None:
         assert status == 0
     else:
         assert status == 1
-        assert f"5 tracks used, the plan's budget is {tracks}" in capsys.readouterr().err
+        assert f"{used} tracks used, the plan's budget is {used - 1}" in capsys.readouterr().err
         assert not (sources / "gds").exists()
 
 
@@ -144,6 +147,20 @@ def test_tap_piece_below_act_d_is_left_out():
         pieces = [(x0, x1) for x0, _, x1, _ in drawing.shapes[layers.ACTIV]]
         assert ((0, gap) in pieces) == drawn
         assert (gap + 2 * clear, 4800) in pieces
+
+
+# tap contacts of 160 nm stand every 480 nm from x = 240, so the one at 720 spans 640 to 800 and
+# the one at 1200 spans 1120 to 1280; poly at x keeps the tap Activ 135 nm clear on either side
+@pytest.mark.parametrize("poly, piece, contact, drawn", [
+    (1005, (0, 870), 720, True), (1004, (0, 869), 720, False),
+    (915, (1050, 4800), 1200, True), (916, (1051, 4800), 1200, False),
+], ids=["right_end_at_cnt_c", "right_end_1_nm_short", "left_end_at_cnt_c", "left_end_1_nm_short"])
+def test_tap_contact_is_drawn_only_with_cnt_c_to_its_piece_end(poly, piece, contact, drawn):
+    assert (RULES["Cnt.a"], RULES["Cnt.c"], RULES["Gat.a"] // 2 + RULES["Gat.d"]) == (160, 70, 135)
+    drawing = devices.Drawing()
+    cell._tap(drawing, 0, 4800, [poly], RULES, implant=False)
+    assert piece in [(x0, x1) for x0, _, x1, _ in drawing.shapes[layers.ACTIV]]
+    assert ((contact - 80, -80, contact + 80, 80) in drawing.shapes[layers.CONT]) == drawn
 
 
 @pytest.mark.parametrize("hi, count", [(300, 1), (295, 0), (640, 2), (635, 1)])

@@ -212,27 +212,27 @@ def test_antenna_areas_of_the_28t_cell():
     lef = macro(cells.to_gdstk(CELL, drawing), [(port, subcircuit.directions[port]) for port in subcircuit.ports])
     rules = rule_table.load()  # nm, nm2
     widths = {"MNC1": 740, "MNC4": 300, "MNS1": 300, "MNS5": 300,   # plan.toml [width]
-              "MPC1": 600, "MPC4": 300, "MPS1": 300, "MPS5": 300,
-              "MNCO": 740, "MPCO": 560}
+              "MPC1": 1160, "MPC4": 300, "MPS1": 300, "MPS5": 300,
+              "MNCO": 360, "MPCO": 600}
     planned = tomllib.loads((ROOT / "cells" / CELL / "plan.toml").read_text())["width"]
     assert {name: round(planned[name] * 1000) for name in widths} == widths
     assert {device.name: device.width for device in subcircuit.devices if device.name in widths} == widths
 
-    # A is the gate of MNC1 at 0.74 um, MPC1 at 0.60 um and six devices at the least width,
+    # A is the gate of MNC1 at 0.74 um, MPC1 at 1.16 um and six devices at the least width,
     # 0.30 um (the .cdl), all drawn at L = Gat.a = 0.13 um:
-    # (0.74 + 0.60 + 6 x 0.30) x 0.13 = 0.4082 um2
+    # (0.74 + 1.16 + 6 x 0.30) x 0.13 = 0.481 um2
     a_gates = {"MNC1", "MNC4", "MNS1", "MNS5", "MPC1", "MPC4", "MPS1", "MPS5"}
     assert {device.name for device in subcircuit.devices if device.gate == "A"} == a_gates
     assert rules["Gat.a"] == 130
-    assert sum(widths[name] for name in a_gates) * rules["Gat.a"] == 408_200
-    assert antenna(lef, "A") == gate_area("0.4082")
+    assert sum(widths[name] for name in a_gates) * rules["Gat.a"] == 481_000
+    assert antenna(lef, "A") == gate_area("0.481")
 
-    # CO is the drain of MNCO (0.74 um) and MPCO (0.56 um), at the outer end of its Activ island.
+    # CO is the drain of MNCO (0.36 um) and MPCO (0.60 um), at the outer end of its Activ island.
     # The Activ runs past the contact column's centre by Cnt.a / 2 + Cnt.c = 0.08 + 0.07 = 0.15 um,
     # and the gate stands 0.41 um (V1.a + V1.b) from the contact, because CO's Metal1 runs the
     # height of the half beside CON's gate pad; less half the gate, Gat.a / 2 = 0.065 um:
     #   0.15 + 0.41 - 0.065 = 0.495 um.
-    # (0.74 + 0.56) x 0.495 = 0.6435 um2
+    # (0.36 + 0.60) x 0.495 = 0.4752 um2
     assert {device.name for device in subcircuit.devices if "CO" in (device.drain, device.source)} == {"MNCO", "MPCO"}
     extension = rules["Cnt.a"] // 2 + rules["Cnt.c"]
     pitch = rules["V1.a"] + rules["V1.b"]
@@ -241,11 +241,11 @@ def test_antenna_areas_of_the_28t_cell():
     assert carry.columns[1].x - carry.columns[0].x == pitch
     length = extension + pitch - rules["Gat.a"] // 2
     assert (extension, pitch, length) == (150, 410, 495)
-    assert (widths["MNCO"] + widths["MPCO"]) * length == 643_500
-    assert antenna(lef, "CO") == diffusion_area("0.6435")
+    assert (widths["MNCO"] + widths["MPCO"]) * length == 475_200
+    assert antenna(lef, "CO") == diffusion_area("0.4752")
 
     assert antenna(lef, "VDD") == antenna(lef, "VSS") == []
-    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.4082 LAYER Metal2 ;\n    PORT\n" in lef
+    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.481 LAYER Metal2 ;\n    PORT\n" in lef
 
 
 # A 0.7 um wide strip of Activ; each gate L x 0.7 um

@@ -63,10 +63,10 @@ prints the weak levels of GDI pass devices at 0.8 V and 1.2 V.
 | figure | qugdi_fa_cmos28_1 | run |
 |---|---|---|
 | area | 39.92 um2 | `make check`, the goal on `qugdi_fa_cmos28_1.area_um2` in `build/signoff/qugdi/report.json` |
-| wiring capacitance | 11.05 fF | `make check`, figure wiring_fF (pex) |
-| tracks used | 5 of 6 in each half | `make`, the line that `python3 -m qugdi.cell` prints |
-| CI to CO, A = 1, B = 0 | 127.2 ps rising, 124.8 ps falling | `make carry-balance` |
-| CI to CO, A = 0, B = 1 | 128.0 ps rising, 127.7 ps falling | `make carry-balance` |
+| wiring capacitance | 11.75 fF | `make check`, figure wiring_fF (pex) |
+| tracks used | 5 of 6 in the carry half, 6 of 6 in the sum half | `make`, the line that `python3 -m qugdi.cell` prints |
+| CI to CO, A = 1, B = 0 | 129.2 ps rising, 130.1 ps falling | `make carry-balance` |
+| CI to CO, A = 0, B = 1 | 130.2 ps rising, 131.6 ps falling | `make carry-balance` |
 
 Delays, energies, input capacitance and leakage at each corner are in the cell's datasheet,
 `doc/datasheets/qugdi_fa_cmos28_1.rst`, from `make lib`.
@@ -108,31 +108,50 @@ ramp (20 to 80 %).
 The block chains put the routed 16-bit adders of section Blocks in the same toggle bench, extracted
 with the capacitance of their wiring. `make study` prints them beside the cell chains, each figure
 with the ratio of block to cell chain and of the chain to the kit's of the same kind, for both
-states. The table gives the lower state of each chain from the run of `make study` made for issue 21
-on 20 December 2026 (signoff 1.6c, configuration qugdi_study, verdict PASS, ended 22:49 UTC), whose
-study stage took 69.4 minutes on 8 cores.
+states. The table gives the lower state of each chain from the run of
+`signoff run signoff/qugdi_study.toml --only spec,drc,lvs,pex` made for issue 34 on 21 December 2026
+on blocks routed with the resized 28T cell (signoff 1.6c, configuration qugdi_study, verdict
+PARTIAL, ended 07:08 UTC), printed with `python3 -m qugdi.toggle chains` as `make study` runs it.
+The blocks' DRC, LVS and extraction passed there. Their logic was not simulated, since it takes
+about an hour a corner, and `make study` was not run whole. The figures of the cell as
+first resized are from the run of `make study` made for issue 21 on 20 December 2026.
 
 | supply | chain | toggle | L rising | L falling | energy per edge | leakage | toggle of block over cell |
 |---|---|---|---|---|---|---|---|
-| 1.2 V | qugdi_fa_cmos28_1, cell chain | 2238 MHz | 2016 ps | 2030 ps | 247 fJ | 2.8 nW | |
-| 1.2 V | rca16_cmos28, block chain | 1360 MHz | 2370 ps | 2206 ps | 362 fJ | 169 nW | 0.61 |
+| 1.2 V | qugdi_fa_cmos28_1, cell chain | 2502 MHz | 2045 ps | 2073 ps | 243 fJ | 2.8 nW | |
+| 1.2 V | rca16_cmos28, block chain | 2143 MHz | 2421 ps | 2413 ps | 360 fJ | 171 nW | 0.86 |
+| 1.2 V | rca16_cmos28 of the cell as first resized | 1360 MHz | 2370 ps | 2206 ps | 362 fJ | 169 nW | 0.61 |
 | 1.2 V | kit, cell chain | 915 MHz | 1823 ps | 2211 ps | 287 fJ | 8.2 nW | |
 | 1.2 V | rca16_kit, block chain | 904 MHz | 2018 ps | 2399 ps | 378 fJ | 168 nW | 0.99 |
-| 0.8 V | qugdi_fa_cmos28_1, cell chain | 847 MHz | 6471 ps | 6397 ps | 109 fJ | 0.91 nW | |
-| 0.8 V | rca16_cmos28, block chain | 435 MHz | 7551 ps | 7003 ps | 160 fJ | 15.6 nW | 0.51 |
+| 0.8 V | qugdi_fa_cmos28_1, cell chain | 855 MHz | 6478 ps | 6478 ps | 105 fJ | 0.87 nW | |
+| 0.8 V | rca16_cmos28, block chain | 697 MHz | 7691 ps | 7680 ps | 159 fJ | 15.7 nW | 0.82 |
+| 0.8 V | rca16_cmos28 of the cell as first resized | 435 MHz | 7551 ps | 7003 ps | 160 fJ | 15.6 nW | 0.51 |
 | 0.8 V | kit, cell chain | 361 MHz | 5924 ps | 6747 ps | 126 fJ | 2.6 nW | |
 | 0.8 V | rca16_kit, block chain | 348 MHz | 6513 ps | 7338 ps | 167 fJ | 16.8 nW | 0.96 |
 
-The wiring moves the 28T chain most. Its ripple delays grow by 9 to 18 % and the kit chain's by 9
-to 11 %, but the 28T chain's rising edge grows more than its falling one. The cell chain's edges lie
-within 1 % of each other and the block chain's 7 to 8 % apart, so each pulse narrows on its way down
-the chain and
-the rate falls to 0.61 of the cell chain's at 1.2 V and to 0.51 at 0.8 V. The kit chain is already
-limited by its slower fall and loses 1 to 4 %. The routed 28T adder still toggles 1.50 times as
-fast as the routed kit adder at 1.2 V and 1.25 times at 0.8 V. Energy per edge grows by a third to a
-half with the wiring's capacitance. A block chain's leakage is that of the block's whole supply,
-which also feeds the platform's decap cells (214 in rca16_cmos28, 206 in rca16_kit), so it is not
-the adders' own.
+The cell as first resized had a CO inverter whose rise slowed about twice as fast with load as its
+fall, so its block chain's edges lay 7 to 8 % apart, each pulse narrowed on its way down the chain
+and the rate fell to 0.61 and 0.51 of the cell chain's. The resized cell's block chain keeps its
+edges within 0.3 and 1.0 % of each other at 1.2 V and 0.8 V. Its ripple delays grow by 17 to 19 %
+with the wiring, against 9 to 11 % for the kit chain, and its rate falls to 0.86 of the cell
+chain's at 1.2 V and 0.82 at 0.8 V. The aim of 0.85 is met at 1.2 V and missed at 0.8 V. The
+routed 28T adder toggles 2.37 times as fast as the routed kit adder at 1.2 V and 2.01 times at
+0.8 V. Energy per edge grows by about half with the wiring's capacitance. A block chain's leakage
+is that of the block's whole supply, which also feeds the platform's decap cells, so it is not the
+adders' own.
+
+The cell chain with a capacitor on each carry net between two cells (`--wire`) stands in for that
+wiring. The skew share of each state, A = 1, B = 0 first, from `make check` at 2.2 fF (bench
+`toggle_routed`) and from the same study run at 0 and 4.4 fF:
+
+| supply | wire a carry net | toggle | skew |
+|---|---|---|---|
+| 1.2 V | none | 2628 and 2502 MHz | 12.4 and 14.2 % |
+| 1.2 V | 2.2 fF | 2238 and 2384 MHz | 1.9 and 0.5 % |
+| 1.2 V | 4.4 fF | 1838 and 1904 MHz | 12.7 and 11.9 % |
+| 0.8 V | none | 855 and 863 MHz | 0.0 and 11.5 % |
+| 0.8 V | 2.2 fF | 735 and 739 MHz | 2.9 and 12.5 % |
+| 0.8 V | 4.4 fF | 638 and 639 MHz | 6.1 and 14.2 % |
 
 ## Characterisation
 
@@ -231,6 +250,12 @@ inverter on its own supply, every a[i] and b[i] holds the state's level and each
 unloaded. A block without one of these ports of 16 bits, or with a port that such a chain does not
 know, stops the bench with a message that names the port.
 
+The option `--wire` puts a capacitor from each carry net between two cells of a cell chain, c1 to
+c15, to VSS, as a stand-in for the wiring of a routed block. It takes a number and its unit, `a`,
+`f` or `p` with or without `F` (`2.2f`, `2.2fF`, `0.5p`), and refuses a negative value, a value
+without a unit, a bare `F` (which SPICE reads as femto) and anything that is not such a number.
+Without it the carry nets have no wire, and a block chain refuses it, since its wiring is extracted.
+
 Each state at one supply runs in one ngspice process with one thread, as follows.
 
 1. The ripple run raises CI of bit 0 once and lowers it once. It gives L, the delay from 50 % of CI
@@ -266,15 +291,24 @@ The rate has a second simulation in a plain deck, `benches/toggle_rate.sp`, whic
 chain of the extracted 28T cell and takes the greatest and least value of CO of bit 15 over each
 judged cycle with ngspice's own `.meas`, at a largest step of 1 ps. `tests/test_toggle_rate.py`
 runs the bench at 1.2 V, then the deck in the lower state at 0.95 and at 1.05 times the bench's
-rate, and requires the deck's verdict to pass at the first and fail at the second.
+rate, and requires the deck's verdict to pass at the first and fail at the second. It does the same
+in state a1b0 with 2.2 fF a carry net, which the deck takes as its parameter `wire`, and there also
+holds the deck's L of each edge of the first pulse within 0.5 ps of the bench's chain run at the
+deck's step, since capacitors on c2 to c16 kept both verdicts and moved those edges by 4 to 5 ps.
 
-In the run of `pytest -s tests/test_toggle_rate.py` made for issue 10 on 20 December 2026, which took
-220 s, the bench gave 2237.6 MHz in state a0b1, with L of 2030.3 ps.
+In the run of `pytest -s tests/test_toggle_rate.py` made for issue 34 on 21 December 2026, which
+took 580 s beside other runs, the bench gave 2502.4 MHz in state a0b1 with no wire load, with L of
+2073.0 ps, and 2237.7 MHz in state a1b0 with 2.2 fF a carry net, with L of 2318.2 ps.
 
-| rate | CO of bit 15 in each of the three judged cycles | verdict of the deck |
-|---|---|---|
-| 0.95 times, 2125.8 MHz | greatest 1.240 V, least -0.031 V | pass |
-| 1.05 times, 2349.5 MHz | greatest 1.200 V, least 1.200 V | fail |
+| wire | rate | CO of bit 15 in each of the three judged cycles | verdict of the deck |
+|---|---|---|---|
+| none | 0.95 times, 2377.3 MHz | greatest 1.237 V, least -0.030 V | pass |
+| none | 1.05 times, 2627.5 MHz | greatest 1.200 V, least 1.200 V | fail |
+| 2.2 fF | 0.95 times, 2125.8 MHz | greatest 1.235 V, least -0.029 V | pass |
+| 2.2 fF | 1.05 times, 2349.6 MHz | greatest 0.000 V, least 0.000 V | fail |
+
+With 2.2 fF the deck's L of the first pulse was 2310.0 ps rising and 2306.3 ps falling, equal to
+the 1 fs that the test prints to the bench's chain at the deck's step.
 
 The chain passes a pulse whole or not at all, so the rate is a sharp edge. The deck judges the
 rails alone and counts no crossings, so it would not catch a chain that glitches. The bench's count
@@ -305,8 +339,8 @@ row of a rival reads 0.
 
 | command | chains | supplies |
 |---|---|---|
-| `make check` | qugdi_fa_cmos28_1, the library's fastest cell chain, as bench `toggle` of `signoff/qugdi.toml` | typ_1p20V_25C and typ_0p80V_25C |
-| `make study` | the kit chain, the cell chain of qugdi_fa_cmos28_1 and the block chains of rca16_cmos28 and rca16_kit, as benches `kit_toggle`, `cmos28_toggle`, `rca16_cmos28_toggle` and `rca16_kit_toggle` of `signoff/qugdi_study.toml` | typ_1p20V_25C and typ_0p80V_25C |
+| `make check` | qugdi_fa_cmos28_1, the library's fastest cell chain, as bench `toggle` of `signoff/qugdi.toml`, and again with 2.2 fF a carry net as bench `toggle_routed` | typ_1p20V_25C and typ_0p80V_25C |
+| `make study` | the kit chain, the cell chain of qugdi_fa_cmos28_1 with ideal wires and with 4.4 fF a carry net, and the block chains of rca16_cmos28 and rca16_kit, as benches `kit_toggle`, `cmos28_toggle`, `cmos28_toggle_wire4p4`, `rca16_cmos28_toggle` and `rca16_kit_toggle` of `signoff/qugdi_study.toml` | typ_1p20V_25C and typ_0p80V_25C |
 | `make toggle` | qugdi_fa_cmos28_1 and the kit chain, printed as a table with ratios | 1.2 V and 0.8 V, typical, 25 C |
 | `make lowvdd` | as `make toggle` | 1.2 V, 0.8 V and 0.6 V |
 
@@ -321,6 +355,12 @@ hold the lower toggle rate, both states' delays, skew shares and energies at eac
 the kit's figures as stretch rows. The balance rows (`balance_1p2`, `balance_0p8`) hold the
 architecture's limit of 15 % on the greater skew share of the two states, and the skew row of each
 state holds the same limit.
+
+The rows of `toggle_routed` hold the same limit of 15 % on the skew share of each state with 2.2 fF
+of wire on each carry net, the mean wire outside the cells on the carry nets of the routed
+rca16_cmos28, and hold its lower rate at each supply to at least 95 % of the rate that the resized
+cell reached there (section Figures). The chain at 4.4 fF, twice that mean and about the mean under
+worst-case coupling, is a study figure and binds nothing. Each of these rows names its cell.
 
 Each state at one supply takes 11 runs. `.ci/run` prints the runs and minutes of each bench run
 after the stage minutes. In a clean-clone run of `.ci/run` held to 2 cores with `taskset`, the bench
@@ -415,14 +455,16 @@ the first, with the ports' own delays taken off, and the figure of a pair is the
 | core area | 3429 um2 | 3429 um2 |
 | utilisation | 18.6 % | 22.0 % |
 | router DRC count | 0 | 0 |
-| wirelength | 2319 um | 1744 um |
-| ci to co, rising / falling | 2.214 / 2.289 ns | 1.922 / 2.244 ns |
-| a[0] to s[15], rising / falling | 2.503 / 2.660 ns | 2.455 / 2.442 ns |
-| ORFS minutes on 8 cores | 2.0 | 2.1 |
+| wirelength | 2282 um | 1744 um |
+| ci to co, rising / falling | 2.240 / 2.391 ns | 1.922 / 2.244 ns |
+| a[0] to s[15], rising / falling | 2.509 / 2.754 ns | 2.455 / 2.442 ns |
+| ORFS minutes on 8 cores | 1.9 | 1.5 |
 
-These are from the run of `make blocks` made for issue 20 on 20 December 2026, on 8 cores, in which
-the sampler took 2.3 minutes. Two runs, on 4 and on 8 cores, gave the same figures. The 28T adder's carry is 2 % slower through the block than the kit adder's in STA,
-and its sum path 8 % slower, though its cell chain toggles over twice as fast (section Toggle bench).
+These are from the blocks routed for issue 34 on 21 December 2026 with the resized 28T cell, on 8
+cores, and `python3 -m qugdi.blocks figures` as `make blocks` runs it. The sampler was not routed
+again in that run. In an earlier run on 4 and on 8 cores the figures did not depend on the core count. The 28T
+adder's carry is 7 % slower through the block than the kit adder's in STA, and its sum path 12 %
+slower, though its cell chain toggles over twice as fast (section Toggle bench).
 The ripple delay of a chain and its toggle rate are different figures (section Toggle bench).
 The platform's own copy of the kit's typical Liberty, which ORFS reads, is an older revision than
 the kit's and gives 2.184 ns for the kit adder's ci to co.
@@ -459,8 +501,8 @@ signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pen
 | file | holds |
 |---|---|
 | `signoff/qugdi.limits.toml` | the specification's part: kind, kit, the corners with their Liberty, the spec rows and the goal on the area of qugdi_fa_cmos28_1 |
-| `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, the toggle bench, rebuilt views and planted faults |
-| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the library's cells, the routed RCA16 blocks, the toggle benches of the kit chain, the 28T cell chain and the block chains, and the rows of the last three |
+| `signoff/qugdi.toml` | library paths, cells, kit cells for abutment, the two toggle benches of the 28T chain and the rows of `toggle_routed`, rebuilt views and planted faults |
+| `signoff/qugdi_study.toml` | the study configuration, which `make study` runs: the library's cells, the routed RCA16 blocks, the toggle benches of the kit chain, the 28T cell chain with ideal wires and with 4.4 fF a carry net and the block chains, and the rows of all but the first |
 | `signoff/qugdi_study.limits.toml` | the study's specification: kind, kit, corners and the kit chain's stretch rows |
 | `signoff/pending` | every failing item, and every cell, view, corner, bench, block and fault not built yet |
 
@@ -529,9 +571,9 @@ LEF writer.
 
 | pin | antenna area of qugdi_fa_cmos28_1 | hand calculation |
 |---|---|---|
-| A, B | gate 0.4082 um2 | one NMOS of 0.74 um, one PMOS of 0.60 um and six devices of 0.30 um, L 0.13 um |
-| CI | gate 0.403 um2 | one NMOS of 0.74 um, one PMOS of 1.16 um and four devices of 0.30 um, L 0.13 um |
-| CO | diffusion 0.6435 um2 | drains of MNCO (0.74 um) and MPCO (0.56 um), 0.495 um long |
+| A, B | gate 0.481 um2 | one NMOS of 0.74 um, one PMOS of 1.16 um and six devices of 0.30 um, L 0.13 um |
+| CI | gate 0.5077 um2 | NMOS of 0.545, 0.40 and 0.40 um and PMOS of 1.16, 0.70 and 0.70 um, L 0.13 um |
+| CO | diffusion 0.4752 um2 | drains of MNCO (0.36 um) and MPCO (0.60 um), 0.495 um long |
 | S | diffusion 0.297 um2 | drains of MNSO (0.30 um) and MPSO (0.30 um), 0.495 um long |
 
 | module | job |
