@@ -463,9 +463,19 @@ def test_record_leaves_out_what_a_chain_at_0_mhz_leaves_empty(tmp_path, energy):
     assert toggle.read_kit(tmp_path / "kit.toml", "typ_0p80V_25C") == {"toggle_mhz": 0.0}
 
 
+# the reader takes the first three fields, so a line without unit and netlist is read and one field
+# less is refused
+def test_record_reads_a_line_of_three_fields(tmp_path):
+    values = VALUES.replace("kit_energy_fj,typ_0p80V_25C,125.91,fJ,layout", "kit_energy_fj,typ_0p80V_25C,125.91")
+    assert toggle.main(study_run(tmp_path, values)) == 0
+    assert toggle.read_kit(tmp_path / "kit.toml", "typ_0p80V_25C") == {"toggle_mhz": 360.715, "energy_fj": 125.91}
+
+
 @pytest.mark.parametrize("values, report, message", [
     (None, None, "cannot read the spec values"),
     ("row,value\n", None, "not a values.csv"),
+    (VALUES.replace("kit_energy_fj,typ_0p80V_25C,125.91,fJ,layout", "kit_energy_fj,typ_0p80V_25C"), None,
+     ":5: 2 fields"),
     (VALUES.replace("360.715", "nan"), None, "is nan"),
     (VALUES.replace("360.715", "fast"), None, "not a number"),
     (VALUES.replace("kit_energy_fj,typ_0p80V_25C", "kit_toggle_mhz,typ_0p80V_25C"), None, "twice"),
@@ -473,8 +483,8 @@ def test_record_leaves_out_what_a_chain_at_0_mhz_leaves_empty(tmp_path, energy):
     (VALUES.replace("125.91", ""), None, "no value of kit_energy_fj at typ_0p80V_25C"),
     (VALUES, "{", "not JSON"),
     (VALUES, "{}", "no version"),
-], ids=["values_missing", "values_garbled", "nan", "word", "twice", "row_missing", "row_empty", "report_garbled",
-        "report_empty"])
+], ids=["values_missing", "values_garbled", "two_fields", "nan", "word", "twice", "row_missing", "row_empty",
+        "report_garbled", "report_empty"])
 def test_record_refuses(tmp_path, capsys, values, report, message):
     assert toggle.main(study_run(tmp_path, values, report)) == 1
     assert message in capsys.readouterr().err
