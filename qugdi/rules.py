@@ -26,8 +26,10 @@ class Rules:
 
 
 def _table_line(text):
+    """Line of the [rule] header, which TOML lets carry spaces, quotes and a comment; 0 without one."""
     for number, line in enumerate(text.splitlines(), 1):
-        if line.strip() == "[rule]":
+        header = line.split("#", 1)[0]
+        if "".join(character for character in header if character not in " \t\"'") == "[rule]":
             return number
     return 0
 

@@ -64,6 +64,7 @@ READER_ERRORS = [
     ("rules_width_zero.toml", "rules", "rules.toml:43", "above zero"),
     ("rules_not_toml.toml", "rules", "rules.toml:18", "not TOML"),
     ("rules_missing_rule.toml", "rules", "rules.toml:5", "Cnt.f is missing"),
+    ("rules_header_comment.toml", "rules", "rules.toml:5", "Cnt.f is missing"),
     # dotted keys leave no [rule] line to name, so the message names the file alone
     ("rules_dotted_keys.toml", "rules", "rules.toml", "Cnt.f is missing"),
     (None, "rules", "rules.toml", "cannot read the rule table"),
