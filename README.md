@@ -78,26 +78,29 @@ and 0.8 V, the spec figures of `make check` are those of qugdi_fa_cmos28_1, and
 
 | supply | state | chain | toggle | L rising | L falling | skew | energy per edge | leakage |
 |---|---|---|---|---|---|---|---|---|
-| 1.2 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 2518 MHz | 2002 ps | 1988 ps | 7.0 % | 243 fJ | 2.7 nW |
+| 1.2 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 2628 MHz | 2028 ps | 2052 ps | 12.4 % | 238 fJ | 2.7 nW |
 | 1.2 V | A = 1, B = 0 (lower) | kit | 915 MHz | 1823 ps | 2211 ps | 71.0 % | 287 fJ | 8.2 nW |
-| 1.2 V | A = 0, B = 1 (lower) | qugdi_fa_cmos28_1 | 2238 MHz | 2016 ps | 2030 ps | 6.6 % | 247 fJ | 2.8 nW |
+| 1.2 V | A = 0, B = 1 (lower) | qugdi_fa_cmos28_1 | 2502 MHz | 2045 ps | 2073 ps | 14.2 % | 243 fJ | 2.8 nW |
 | 1.2 V | A = 0, B = 1 | kit | 1090 MHz | 1819 ps | 2152 ps | 72.6 % | 286 fJ | 8.8 nW |
-| 0.8 V | A = 1, B = 0 | qugdi_fa_cmos28_1 | 892 MHz | 6408 ps | 6345 ps | 11.2 % | 107 fJ | 0.90 nW |
+| 0.8 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 855 MHz | 6478 ps | 6478 ps | 0.0 % | 105 fJ | 0.87 nW |
 | 0.8 V | A = 1, B = 0 (lower) | kit | 361 MHz | 5924 ps | 6747 ps | 59.4 % | 126 fJ | 2.6 nW |
-| 0.8 V | A = 0, B = 1 (lower) | qugdi_fa_cmos28_1 | 847 MHz | 6471 ps | 6397 ps | 12.5 % | 109 fJ | 0.91 nW |
+| 0.8 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 863 MHz | 6557 ps | 6491 ps | 11.5 % | 107 fJ | 0.88 nW |
 | 0.8 V | A = 0, B = 1 | kit | 395 MHz | 5827 ps | 6753 ps | 73.2 % | 126 fJ | 2.8 nW |
-| 0.6 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 155 MHz | 24570 ps | 23250 ps | 40.9 % | 60 fJ | 0.52 nW |
+| 0.6 V | A = 1, B = 0 (lower) | qugdi_fa_cmos28_1 | 213 MHz | 24880 ps | 24560 ps | 13.4 % | 59 fJ | 0.49 nW |
 | 0.6 V | A = 1, B = 0 (lower) | kit | 145 MHz | 23310 ps | 24250 ps | 27.0 % | 70 fJ | 1.5 nW |
-| 0.6 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 159 MHz | 24900 ps | 23240 ps | 52.7 % | 61 fJ | 0.53 nW |
+| 0.6 V | A = 0, B = 1 | qugdi_fa_cmos28_1 | 213 MHz | 25280 ps | 24520 ps | 32.3 % | 59 fJ | 0.50 nW |
 | 0.6 V | A = 0, B = 1 | kit | 154 MHz | 22650 ps | 24640 ps | 61.2 % | 70 fJ | 1.6 nW |
 
-The 28T chain toggles 2.45 times as fast as the kit chain at 1.2 V, 2.35 times at 0.8 V and 1.07
-times at 0.6 V. Its ripple delays lie within 0.90 to 1.11 times the kit's, its energy per edge is
-0.85 to 0.87 times the kit's and its leakage about a third. Its skew meets the architecture's 15 %
-in both states at 1.2 V and 0.8 V, and misses it at 0.6 V, which no spec row holds. The plan of the
+The 28T chain toggles 2.73 times as fast as the kit chain at 1.2 V, 2.37 times at 0.8 V and 1.47
+times at 0.6 V. Its ripple delays lie within 0.93 to 1.13 times the kit's, its energy per edge is
+0.83 to 0.85 times the kit's and its leakage about a third. Its skew meets the architecture's 15 %
+in both states at 1.2 V and 0.8 V, with ideal wires and with 2.2 fF a carry net (bench
+`toggle_routed`), and misses it at 0.6 V in state a0b1, which no spec row holds. The plan of the
 cell gives the sizes tried and why each was chosen. The first drawing, 7.20 um wide with every
 device at the rows' widths, toggled at 1839 MHz and 480 MHz in its lower state, with ripple delays
-of 2444 to 2502 ps at 1.2 V and 428 to 431 fJ an edge.
+of 2444 to 2502 ps at 1.2 V and 428 to 431 fJ an edge. The cell as first resized, balanced with
+ideal wires alone, toggled at 2238 and 847 MHz, and its skew grew to 154 ps at 1.2 V and 548 ps at
+0.8 V with 2.2 fF a carry net in the sizing runs that the plan records.
 
 The kit's cells for one full adder, sg13g2_xor2_1 twice and sg13g2_mux2_1, take 47.17 um2 by the
 sizes in the kit's LEF (`sg13g2_stdcell.lef`, 3.84 by 3.78 um and 4.80 by 3.78 um), so the 28T cell
@@ -307,8 +310,8 @@ took 580 s beside other runs, the bench gave 2502.4 MHz in state a0b1 with no wi
 | 2.2 fF | 0.95 times, 2125.8 MHz | greatest 1.235 V, least -0.029 V | pass |
 | 2.2 fF | 1.05 times, 2349.6 MHz | greatest 0.000 V, least 0.000 V | fail |
 
-With 2.2 fF the deck's L of the first pulse was 2310.0 ps rising and 2306.3 ps falling, equal to
-the 1 fs that the test prints to the bench's chain at the deck's step.
+With 2.2 fF the deck's L of the first pulse was 2310.0 ps rising and 2306.3 ps falling, and the
+bench's chain at the deck's step gave the same values to the 1 fs that the test prints.
 
 The chain passes a pulse whole or not at all, so the rate is a sharp edge. The deck judges the
 rails alone and counts no crossings, so it would not catch a chain that glitches. The bench's count
@@ -363,9 +366,10 @@ cell reached there (section Figures). The chain at 4.4 fF, twice that mean and a
 worst-case coupling, is a study figure and binds nothing. Each of these rows names its cell.
 
 Each state at one supply takes 11 runs. `.ci/run` prints the runs and minutes of each bench run
-after the stage minutes. In a clean-clone run of `.ci/run` held to 2 cores with `taskset`, the bench
-took 7.6 minutes at 1.2 V and 7.9 at 0.8 V, side by side, within 9.7 minutes of sign-off and 17.3
-in all.
+after the stage minutes. In the clean-clone run of `.ci/run` held to 2 cores with `taskset` made for
+issue 34 on 21 December 2026, the bench `toggle` took 4.5 minutes at 1.2 V and 4.9 at 0.8 V and
+`toggle_routed` 5.0 and 5.1, side by side, within 11.3 minutes of sign-off and 25.4 in all
+(install 0.1, Liberty 1.6, sampler 3.6 and pytest 8.3 minutes).
 
 ## Blocks
 
@@ -462,9 +466,9 @@ the first, with the ports' own delays taken off, and the figure of a pair is the
 
 These are from the blocks routed for issue 34 on 21 December 2026 with the resized 28T cell, on 8
 cores, and `python3 -m qugdi.blocks figures` as `make blocks` runs it. The sampler was not routed
-again in that run. In an earlier run on 4 and on 8 cores the figures did not depend on the core count. The 28T
-adder's carry is 7 % slower through the block than the kit adder's in STA, and its sum path 12 %
-slower, though its cell chain toggles over twice as fast (section Toggle bench).
+again in that run. The run of issue 20 gave the same figures on 4 and on 8 cores. The 28T adder's
+carry is 7 % slower through the block than the kit adder's in STA, and its sum path 12 % slower,
+though its cell chain toggles over twice as fast (section Toggle bench).
 The ripple delay of a chain and its toggle rate are different figures (section Toggle bench).
 The platform's own copy of the kit's typical Liberty, which ORFS reads, is an older revision than
 the kit's and gives 2.184 ns for the kit adder's ci to co.
