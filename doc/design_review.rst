@@ -477,7 +477,8 @@ block, after its block chain toggled at 0.61 of its cell chain's rate at 1.2 V a
      - high
      - The budget carries the second bench. When a phase's CI passes 50 minutes on 2 cores, the
        ideal-wire bench of the 28T leaves CI first and the routed bench stays.
-     - The stage and bench minutes that ``.ci/run`` prints in every run
+     - The stage and bench minutes that ``.ci/run`` prints in every run. Held to 2 cores for
+       issue 34, CI took 25.4 minutes, sign-off 11.3 and each of the four bench runs 4.5 to 5.1
    * - 32
      - The 4.4 fF point bound nothing, the rivals had no 2.2 fF chain, and the sentence on
        named cells pointed at the study rows.

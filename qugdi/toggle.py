@@ -46,7 +46,8 @@ BOUND = 16
 
 # ngspice's largest step: the ripple run's half pulse over HALF_POINTS, and in a search step the
 # smaller of L over RIPPLE_POINTS and the period over PERIOD_POINTS. Step control alone at
-# reltol=1e-3 put L of the 28T chain 430 ps late; these steps keep it within 6 ps of a 1 ps run.
+# reltol=1e-3 put L of the 28T chain 430 ps late. These steps kept L of the first resized 28T chain
+# within 6 ps of a 1 ps run, and of the resized one with 2.2 fF a carry net within 9 ps.
 HALF_POINTS = 400
 RIPPLE_POINTS = 160
 PERIOD_POINTS = 40

@@ -440,7 +440,7 @@ anything but ports, wires and instances, such as `assign`, a constant or a param
 The block's Verilog model for logic is its `6_final.v` with the models of its cells, `verilog/qugdi.v`
 or the kit's `sg13g2_stdcell.v` and `sg13g2_udp.v`. Sign-off's logic check drives a sample of 300
 vectors of its 33 inputs at every corner of the study. Each vector lasts `step_ns = 12`, half again
-the slower ripple of the block chain through 16 bits at 0.8 V, the slowest corner (7.6 ns for
+the slower ripple of the block chain through 16 bits at 0.8 V, the slowest corner (7.8 ns for
 rca16_cmos28 and 7.4 ns for rca16_kit, section Toggle bench). One such transient took about 56
 minutes on this machine, past sign-off's 30-minute time-out for a logic run, so the study
 configuration sets `patience = 3`, which triples every time-out of that configuration.
